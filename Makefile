@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# Makefile   naktone build, benches and tests
+# ----------------------------------------------------------------------------
+
+SHELL      := /bin/bash
+PDK_ROOT   ?= /opt/pdk
+XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIG     := signoff/naktone.toml
+BENCHES    := tone quiet startup stability offset idle integrators phases tgate
+
+SCHEMATICS := $(wildcard xschem/*.sch)
+NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
+VVP        := build/rtl/offset_search.vvp
+GATES      := build/synth/search_gates.spice
+
+.PHONY: all netlists rtl synth typ corners layout response test clean
+
+all: netlists rtl synth
+
+# ---------------------------------------------------------------- netlists
+netlists: $(NETLISTS)
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $< > $@.log 2>&1
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit $* (see $@.log)"; exit 1; }
+
+# ---------------------------------------------------------------- logic
+rtl: $(VVP)
+
+$(VVP): rtl/offset_search.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+synth: $(GATES)
+
+# The script reads the Liberty file from build/synth, because Yosys
+# scripts do not expand environment variables.
+$(GATES): rtl/offset_search.sv synth/search.ys synth/gates_spice.py
+	@mkdir -p $(@D)
+	ln -sf $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib \
+	    build/synth/sg13g2_stdcell_typ.lib
+	yosys -q -l build/synth/yosys.log synth/search.ys
+	python3 synth/gates_spice.py build/synth/search.json $@
+
+# ---------------------------------------------------------------- benches
+typ: all
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
+	done
+
+corners: all
+	@export NAKTONE_ALL_CORNERS=1; for corner in typ slow_cold fast_hot; do \
+	    for bench in $(BENCHES); do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	    done; \
+	done
+
+layout:
+	@echo "make layout: the drawn integrator is not built yet (listed in signoff/pending)"; exit 1
+
+response:
+	@echo "make response: the filter model is not built yet (listed in signoff/pending)"; exit 1
+
+# ---------------------------------------------------------------- tests
+test: all
+	python3 -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* idle.sp -- power-down current with EN low and CLK running
+* ----------------------------------------------------------------------------
+* The offset search is its synthesised netlist of kit cells, so its leakage
+* and the clocked energy at the clock gate are both counted.
+
+.include $ROOT/build/synth/search_gates.spice
+.include $ROOT/spice/phase_gen.spice
+.include $ROOT/spice/branch.spice
+.include $ROOT/spice/bank.spice
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/integrator3.spice
+.include $ROOT/spice/filter.spice
+.include $ROOT/spice/naktone.spice
+.options method=gear
+
+* supplies: the macro alone on vsup
+vsup   vdd  0 {vdd}
+vbench vddb 0 {vdd}
+
+* clock running, enable low, inputs at their common mode
+vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+xbclk  clk  clks vddb 0 sg13g2_buf_4
+xben   en   0    vddb 0 sg13g2_buf_1
+vinp   sp   0 0.6
+vinn   sn   0 0.6
+rinp   sp   inp 1k
+rinn   sn   inn 1k
+
+xdut vdd 0 clk en inp inn det ready naktone
+cdet   det   0 10f
+cready ready 0 10f
+
+.control
+set num_threads=1
+save i(vsup)
+* The clock gate latches on every CLK edge: steps are held to 0.5 ns so that
+* its internal nodes are resolved.
+tran 0.5n 12.5u
+meas tran ipd avg i(vsup) from=2.5u to=12.5u
+let i_pd_na = -ipd * 1e9
+echo "i_pd_na = $&i_pd_na"
+.endc
+.end

@@ -1,0 +1,253 @@
+#!/usr/bin/env python3
+# ============================================================================
+# offset.py  comparator trim search and offset figures
+# ============================================================================
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import trim  # noqa: E402
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ---------------------------------------------------------------- settings
+SEARCH_END_US  = 12.9     # ready is expected on the falling edge at 11.98 us,
+                          # the trial clock starts at 13.05 us
+TRIAL_US       = 0.25     # trial clock period
+READ_US        = 0.15     # read point in the trial period, before the falling edge
+TOLERANCE_MV   = 0.05
+LIMIT_MV       = 60.0
+LSB_GUESS_MV   = 1.4
+HALF_WIDTH_MV  = 1.5
+LOW_CODE       = 12
+HIGH_CODE      = 20
+
+DECK = """\
+* offset bench: trim search, then trip points by bisection
+.include {header}
+.include {netlist}
+.include {search}
+* XSPICE tightens trtol to 1, which stalls the step at slow_cold clock edges,
+* while 7 moves slow_cold trip points by several mV. 3 is stable at all three.
+.option method=gear reltol=1e-4 xtrtol=3
+
+* supply, references and inputs
+vdd  vdd  0 {{vdd}}
+vcm  cmr  0 {{vdd/2}}
+rcm  cmr  vocm 1k
+ccm  vocm 0 2p
+vinp sinp 0 dc {{vdd/2}}
+vinn sinn 0 dc {{vdd/2}}
+rinp sinp inp 1k
+rinn sinn inn 1k
+* filter output loads (estimate)
+cinp inp 0 150f
+cinn inn 0 150f
+
+* clocks, enable and bias_ok
+* The trip-point trials run on a 4 MHz clock that starts after the search, to
+* save simulated time. Reset and decision each take well under 120 ns.
+vck   ckr  0 pulse(0 {{vdd}} 0.5u 0.2n 0.2n 0.48u 1u)
+vckf  ckfr 0 pulse(0 {{vdd}} 13.05u 0.2n 0.2n 0.12u 0.25u)
+xbck  cks  ckr  vdd 0 sg13g2_buf_1
+xbckf ckf  ckfr vdd 0 sg13g2_buf_1
+xmck  ck   cks  ckf sel vdd 0 sg13g2_mux2_1
+ven  enr 0 pwl(0 0 0.3u 0 0.302u {{vdd}})
+xben en enr vdd 0 sg13g2_buf_1
+
+* search logic
+xsearch cks en en out cal_s calb_s thr_s t0_s t1_s t2_s t3_s t4_s ready det vdd 0 search
+* bank switch loads on cal and calb, estimated
+ccal  cal_s  0 300f
+ccalb calb_s 0 300f
+cready ready 0 10f
+cdet   det   0 10f
+
+* bench control: sel=0 gives the search, sel=1 the fixed levels
+vsel selr 0 dc 0
+vbcal bcal 0 dc 0
+vbthr bthr 0 dc 0
+vbt0 bt0 0 dc 0
+vbt1 bt1 0 dc 0
+vbt2 bt2 0 dc 0
+vbt3 bt3 0 dc 0
+vbt4 bt4 0 dc 0
+xbsel sel selr vdd 0 sg13g2_buf_1
+xmcal cal cal_s bcal sel vdd 0 sg13g2_mux2_1
+xmthr thr thr_s bthr sel vdd 0 sg13g2_mux2_1
+xmt0  t0  t0_s  bt0  sel vdd 0 sg13g2_mux2_1
+xmt1  t1  t1_s  bt1  sel vdd 0 sg13g2_mux2_1
+xmt2  t2  t2_s  bt2  sel vdd 0 sg13g2_mux2_1
+xmt3  t3  t3_s  bt3  sel vdd 0 sg13g2_mux2_1
+xmt4  t4  t4_s  bt4  sel vdd 0 sg13g2_mux2_1
+
+* device under test
+xdut inp inn vocm ck cal thr t0 t1 t2 t3 t4 out vdd 0 comparator
+
+.end
+"""
+
+
+# ---------------------------------------------------------------- ngspice session
+class Session:
+    def __init__(self, deck, workdir):
+        self.counter = 0
+        self.log = open(workdir / "ngspice.log", "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)],
+            cwd=workdir, stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT, text=True, bufsize=1)
+
+    def run(self, commands):
+        self.counter += 1
+        marker = f"@@end{self.counter}"
+        self.process.stdin.write("\n".join(commands + [f"echo {marker}"]) + "\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise trim.MeasureError("ngspice stopped unexpectedly")
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        for line in lines:
+            lowered = line.lower()
+            if "error" in lowered or "timestep too small" in lowered:
+                raise trim.MeasureError(f"ngspice: {line.strip()}")
+        return lines
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.close()
+            self.process.wait(timeout=30)
+        finally:
+            self.log.close()
+
+
+# ---------------------------------------------------------------- bench
+class Bench:
+    def __init__(self, session, vdd, trace):
+        self.session = session
+        self.trace = trace
+        self.vdd = vdd
+        self.now_us = 0.0
+
+    def advance_to(self, stop_us, first=False):
+        if stop_us <= self.now_us + 1e-3:
+            raise trim.MeasureError(f"stop time {stop_us} us is not ahead of {self.now_us} us")
+        commands = ["delete all", f"stop when time >= {stop_us:.4f}u"]
+        if first:
+            # A 10 ns step limit avoids step collapse at the decision edges,
+            # seen at typ in 2 of 20 samples with 20 ns.
+            commands += ["save v(out) v(ready) v(cal_s) v(thr_s) v(t0_s) v(t1_s) "
+                         "v(t2_s) v(t3_s) v(t4_s)",
+                         "tran 10n 200u"]
+        else:
+            commands += ["resume"]
+        names = ["out", "ready", "cal_s", "thr_s", "t0_s", "t1_s", "t2_s", "t3_s", "t4_s"]
+        for name in names:
+            commands += [f"let probe = v({name})[length(time)-1]",
+                         f"echo @@ {name} $&probe"]
+        commands += ["let probe = time[length(time)-1]", "echo @@ time $&probe"]
+        values = trim.parse_values(self.session.run(commands))
+        stopped_us = trim.take(values, "time") * 1e6
+        if not -1e-6 <= stopped_us - stop_us < 0.03:
+            raise trim.MeasureError(f"transient stopped at {stopped_us} us, not {stop_us} us")
+        self.now_us = stop_us
+        return values
+
+    def set_source(self, name, volts):
+        self.session.run([f"alter {name} dc={volts:.9g}"])
+
+    def hold(self, code, threshold):
+        self.set_source("vbcal", 0.0)
+        self.set_source("vbthr", self.vdd if threshold else 0.0)
+        for bit in range(5):
+            self.set_source(f"vbt{bit}", self.vdd if (code >> bit) & 1 else 0.0)
+        self.set_source("vsel", self.vdd)
+
+    def decide(self, offset_mv):
+        half = 0.5 * offset_mv * 1e-3
+        self.set_source("vinp", 0.5 * self.vdd + half)
+        self.set_source("vinn", 0.5 * self.vdd - half)
+        trial = math.floor((self.now_us - READ_US) / TRIAL_US + 1e-6) + 1
+        values = self.advance_to(READ_US + trial * TRIAL_US)
+        tripped = trim.logic_level(trim.take(values, "out"), self.vdd) == 1
+        self.trace.write(f"{self.now_us:8.2f} {offset_mv:+10.4f} {int(tripped)}\n")
+        return tripped
+
+    def trip(self, code, threshold, guess_mv, half_width_mv=HALF_WIDTH_MV):
+        self.trace.write(f"# code {code} threshold {int(threshold)}\n")
+        self.hold(code, threshold)
+        return trim.find_trip(self.decide, guess_mv, half_width_mv, TOLERANCE_MV, LIMIT_MV)
+
+
+def search_code(bench):
+    values = bench.advance_to(SEARCH_END_US, first=True)
+    vdd = bench.vdd
+    if trim.logic_level(trim.take(values, "ready"), vdd) != 1:
+        raise trim.MeasureError("the search did not assert ready")
+    if trim.logic_level(trim.take(values, "cal_s"), vdd) != 0:
+        raise trim.MeasureError("cal still high after the search")
+    bits = [trim.take(values, f"t{bit}_s") for bit in range(5)]
+    return trim.decode_code(bits, vdd)
+
+
+def main():
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
+    netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
+    workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # models and the wrapper with the project root filled in
+    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = [pdk / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (workdir / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    wrapper = (ROOT / "spice" / "search_cosim.spice").read_text().replace("$ROOT", str(ROOT))
+    (workdir / "search_cosim.spice").write_text(wrapper)
+    deck = workdir / "offset.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist,
+                                search=workdir / "search_cosim.spice"))
+
+    session = Session(deck, workdir)
+    try:
+        session.run(["set num_threads=1"])
+        with open(workdir / "trials.txt", "w") as trace:
+            bench = Bench(session, vdd, trace)
+
+            code = search_code(bench)
+
+            # trip points in mV of v(inp) - v(inn), out=1 above the trip point
+            residual = bench.trip(code, False, 0.0, 1.0)
+            at_16 = bench.trip(16, False, residual + (16 - code) * LSB_GUESS_MV)
+            at_low = bench.trip(LOW_CODE, False, at_16 + (LOW_CODE - 16) * LSB_GUESS_MV)
+            at_high = bench.trip(HIGH_CODE, False, at_16 + (HIGH_CODE - 16) * LSB_GUESS_MV)
+            with_threshold = bench.trip(code, True, residual + 10 * LSB_GUESS_MV, 3.0)
+    finally:
+        session.close()
+
+    lsb = trim.lsb_step(at_low, at_high, LOW_CODE, HIGH_CODE)
+    # Code 16 carries one bit-0 capacitor of imbalance (half an LSB), which is
+    # subtracted so that the raw figure is the untrimmed offset.
+    raw = at_16 - 0.5 * lsb
+
+    print(f"code = {code}")
+    print(f"residual_mv = {trim.residual_magnitude(residual):.4f}")
+    print(f"raw_offset_mv = {raw:.4f}")
+    print(f"lsb_mv = {lsb:.4f}")
+    print(f"threshold_mv = {trim.threshold_step(with_threshold, residual):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (trim.MeasureError, KeyError, OSError) as error:
+        print(f"offset bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,123 @@
+# ============================================================================
+# trim.py  trip-point search and trim figures
+# ============================================================================
+
+import math
+import re
+
+
+class MeasureError(RuntimeError):
+    pass
+
+
+# ---------------------------------------------------------------- bit decoding
+
+def logic_level(volts, vdd):
+    if volts is None or not math.isfinite(volts) or vdd <= 0:
+        raise MeasureError(f"no valid logic level: {volts!r}")
+    if volts > 0.8 * vdd:
+        return 1
+    if volts < 0.2 * vdd:
+        return 0
+    raise MeasureError(f"logic level {volts:.3f} V is neither 0 nor 1 at vdd {vdd} V")
+
+
+def decode_code(bits_lsb_first, vdd):
+    if len(bits_lsb_first) != 5:
+        raise MeasureError(f"expected 5 trim bits, got {len(bits_lsb_first)}")
+    return sum(logic_level(v, vdd) << i for i, v in enumerate(bits_lsb_first))
+
+
+# ---------------------------------------------------------------- trip search
+
+def _narrow(decide, low, high, tolerance):
+    """Halve a bracket whose low end does not trip and whose high end does."""
+    while high - low > tolerance:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def bisect_trip(decide, low, high, tolerance):
+    """Trip point of decide(v), which is True above it and False below it."""
+    if not low < high or tolerance <= 0:
+        raise MeasureError(f"bad bracket {low}..{high} or tolerance {tolerance}")
+    if decide(low):
+        raise MeasureError(f"already tripped at the low end {low}")
+    if not decide(high):
+        raise MeasureError(f"no trip at the high end {high}")
+    return _narrow(decide, low, high, tolerance)
+
+
+def find_trip(decide, guess, half_width, tolerance, limit):
+    """Bracket the trip point around a guess, widening up to +-limit, then bisect."""
+    if half_width <= 0 or limit <= 0:
+        raise MeasureError("half width and limit must be positive")
+    low, high = guess - half_width, guess + half_width
+    low_trips = decide(low)
+    high_trips = decide(high)
+    while low_trips or not high_trips:
+        if low_trips:
+            if low <= -limit:
+                raise MeasureError(f"no flip found above -{limit}")
+            high, high_trips = low, True
+            low = max(guess - 2 * (guess - low), -limit)
+            low_trips = decide(low)
+        else:
+            if high >= limit:
+                raise MeasureError(f"no flip found below +{limit}")
+            low, low_trips = high, False
+            high = min(guess + 2 * (high - guess), limit)
+            high_trips = decide(high)
+    return _narrow(decide, low, high, tolerance)
+
+
+# ---------------------------------------------------------------- figures
+
+def _finite(*values):
+    for value in values:
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"missing trip point: {value!r}")
+
+
+def lsb_step(trip_low_code, trip_high_code, low_code, high_code):
+    _finite(trip_low_code, trip_high_code)
+    if high_code <= low_code:
+        raise MeasureError("the high code must be above the low code")
+    return (trip_high_code - trip_low_code) / (high_code - low_code)
+
+
+def threshold_step(trip_with_threshold, trip_without):
+    _finite(trip_with_threshold, trip_without)
+    return trip_with_threshold - trip_without
+
+
+def residual_magnitude(trip):
+    _finite(trip)
+    return abs(trip)
+
+
+# ---------------------------------------------------------------- ngspice output
+
+VALUE_LINE = re.compile(r"^@@\s+(\w+)\s+(\S+)\s*$")
+
+
+def parse_values(lines):
+    values = {}
+    for line in lines:
+        match = VALUE_LINE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise MeasureError(f"garbled value line: {line!r}") from error
+    return values
+
+
+def take(values, name):
+    if name not in values:
+        raise MeasureError(f"ngspice did not report {name}")
+    return values[name]

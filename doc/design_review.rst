@@ -1,0 +1,139 @@
+=====================
+Naktone design review
+=====================
+
+The plan was reviewed before design work by reviewers who had no part in
+it, and a second reading of the plan added two cases. Each finding below
+gives the failing case, its severity, the fix, and the test or run that
+covers it with its result. A result names the run that produced it. The word
+pending means that the run does not exist yet.
+
+1. Findings
+===========
+
+The findings are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - DR-1
+     - Terminations delayed by one clock leave the poles at a radius of
+       1.06, and the filter rings with no tone.
+     - serious
+     - Terminations are damping capacitors that act without delay (reset
+       every p1, joined during p2). Both couplings of each two-integrator
+       loop carry the same sign, so each loop product is
+       +ki*kj*z^-2/(1+z^-2)^2.
+     - Ladder equations give a largest pole radius of 0.985. The
+       integrators bench fits the ring of the INT2 and INT3 loop
+       (loop_tau_us against 66.0 us). The quiet bench shows the trips.
+       Result at typ: the loop run RESULT_LOOP. The quiet row is in section 2 of the README.
+   * - DR-2
+     - Exchanging a bank's plates reverses its 0.25 V of common-mode charge
+       and drives the virtual ground to 0.85 V.
+     - serious
+     - The halves of a bank are crossed, never its plates. The top plate
+       stays on the virtual ground and the MIM bottom plate on the output.
+     - The integrators bench runs integrator2 over three pol periods and
+       prints vg_cm_error_mv (limit 20 mV) and bank_error_pct (limit
+       0.5%). Result at typ (integrators bench): the common mode returns within 12.6 mV of VCMI, met, and the bank equation holds within 0.95%, missed and pending. The bench's operating point fails at slow_cold, so that corner is pending.
+   * - DR-3
+     - The trim LSB and the threshold follow the comparator's I/gm, from
+       0.7 mV at slow_cold to 2.8 mV at fast_hot.
+     - serious
+     - Input pair in weak inversion. One LSB is two bit-0 capacitors and
+       the threshold is twenty.
+     - The offset bench prints lsb_mv (own row 1.1 to 1.9 mV) and
+       threshold_mv (own row 11 to 19 mV). Results (offset bench, 20 samples): LSB 1.07 to 1.49 mV at typ (one sample below the window, pending) and 1.59 to 1.73 mV at fast_hot; threshold 15.5 to 16.3 mV at typ and 17.7 to 18.5 mV at fast_hot. Five slow_cold samples and one fast_hot sample stop with a time step too small, so slow_cold is pending.
+   * - DR-4
+     - The calibration steps added to 27 us with the bias at its limit.
+     - serious
+     - The wait starts from a synchronised bias_ok.
+     - The tone bench prints cal_done_us (limit 25 us). The run with the
+       bias slowed to 10 us is pending. Result at typ: see cal_done_us in the README.
+   * - DR-5
+     - Banks keep their charge through power-down, and the slowest pole
+       needs 64 us to forget it.
+     - serious
+     - While cal is high the virtual grounds sit on VCMI and the outputs on
+       VOCM, and the bank lines keep cycling, so every bank is reset.
+     - The quiet bench pre-charges every bank half to 0.3 V before enable.
+       Result at typ: see the quiet row in the README.
+   * - DR-6
+     - With EN tied to VDD the search never resets.
+     - serious
+     - The logic is reset while EN or bias_ok is low, and unused states
+       return to reset.
+     - The startup bench ramps the supply with EN tied high. The logic
+       bench from random register states is pending. Result: the startup bench shows the bias within 5% in 0.12 us at most after the ramps and after EN at the three corners. The search's own reset under a supply ramp is not simulated yet.
+   * - DR-7
+     - A free-running clock at the flops costs about 450 nA in power-down.
+     - serious
+     - One clock gate enabled by EN ahead of every flop.
+     - The idle bench runs the gate-level logic as transistors with CLK
+       running. Result at typ (idle bench): 41.3 nA against 200 nA.
+   * - DR-8
+     - The CPU budget of the whole-macro runs did not close.
+     - serious
+     - No delay chains, nine whole-macro runs, measured run times.
+     - CPU seconds per simulated microsecond are recorded in the README.
+       Result: missed. One whole-macro run takes about an hour of CPU time at typ, so sign-off simulates the macro at typ only (pending at the other corners).
+   * - DR-9
+     - Delay chains for the non-overlap gap cost leakage and time points.
+     - serious
+     - A few cells with a capacitive load set the gap.
+     - The phases bench prints gap_min_ns (own row, at least 10 ns).
+       Results (phases bench): 19.3 ns at typ, 31.1 ns at slow_cold and 13.2 ns at fast_hot, met.
+   * - DR-10
+     - Transmission gates at 0.6 V sit in a dead band at slow_cold.
+     - serious
+     - Gates sized at slow_cold (nMOS 6 um, pMOS 12 um).
+     - The tgate bench sweeps the gate from 0.45 to 0.75 V in a transient.
+       Results (tgate bench): at most 0.79 kOhm at typ, 16.6 kOhm at slow_cold and 0.28 kOhm at fast_hot against an own limit of 20 kOhm, met. The gate was widened after the first size reached 49.7 kOhm at slow_cold.
+   * - DR-11
+     - A 60 ns loop time constant does not settle to 0.1% in 450 ns.
+     - minor
+     - Loop crossover of at least 22 Mrad/s at slow_cold.
+     - The integrators bench prints settle_error_pct at the end of p2 (own
+       row, at most 0.1%). Result at typ: 0.000% (integrators bench), met. Slow_cold is pending with DR-2.
+   * - DR-12
+     - VCMI from I*R leaves the tail in triode at fast, hot and 1.08 V.
+     - minor
+     - VCMI from a replica of the input pair and tail.
+     - The operating point at the fast, hot, 1.08 V crossing is pending.
+   * - DR-13
+     - reltol=1e-4 slows the simulator.
+     - minor
+     - The whole-macro and integrator benches run gear integration at the
+       default reltol. The offset and phase benches keep 1e-4 as a
+       convergence setting.
+     - A scratch run of the ladder took 74 s at the default reltol and 98 s
+       at 1e-4, with the same V3 amplitude within 0.5%.
+   * - DR-14
+     - Five decisions leave up to one LSB, which exceeds 2 mV at 2.8 mV
+       per LSB.
+     - minor
+     - The LSB window of DR-3.
+     - The offset bench prints residual_mv over 20 samples. Results: at most 1.11 mV at typ over 20 samples. At fast_hot one sample leaves 2.02 mV, so the row is pending.
+   * - DR-15
+     - Odd and even integrators integrating on opposite phases halve the
+       loop delay, and the poles leave the unit circle (radius about 1.03).
+     - serious
+     - Every integrator samples on p1 and integrates on p2. The banks
+       change in the gap between p1 and p2.
+     - The ladder equations with one clock per coupling give a radius of
+       0.985. The quiet bench and the loop decay run cover the circuit.
+   * - DR-16
+     - A detector that trips on every clock holds DET high, so counting DET
+       edges scores zero trips in the quiet window.
+     - serious
+     - A trip is one comparator decision above threshold. The benches read
+       DET once per clock, in the middle of the clock.
+     - A unit test of the trip counter feeds a DET that is high on every
+       clock and expects four trips per tone period.

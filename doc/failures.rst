@@ -1,0 +1,123 @@
+==============================
+Naktone design failures
+==============================
+
+Each design failure met on the way is kept here with its cause and fix.
+
+1. Ideal op-amp stand-in ran away between banks
+-----------------------------------------------
+
+A first ladder run used a voltage-controlled source as the op-amp. It jumped
+to kilovolts in the break-before-make gap between two banks, when no
+feedback capacitor was connected. Cause: a stand-in with unlimited bandwidth
+has no memory without feedback. Fix: the stand-in became a transconductor
+with an output capacitor. The product op-amp is transistors, so this touched
+only the scratch run that checked the ladder's wiring.
+
+2. Transmission gates in the dead band at slow_cold
+---------------------------------------------------
+
+The first transmission gate (nMOS 2 um, pMOS 4 um) reached 49.7 kOhm at
+0.54 V at slow_cold (ss, 1.08 V, -40 C), against 2.4 kOhm at typ (run:
+``signoff sim signoff/naktone.toml tgate --corner slow_cold``). Cause: both
+halves sit below threshold at mid-supply at that corner, as the design
+review's DR-10 predicted. Fix: nMOS 6 um and pMOS 12 um, which give at most
+16.6 kOhm at slow_cold and 0.79 kOhm at typ. The gate only sits on nodes that
+a low-impedance output drives, so the extra junction capacitance does not
+enter a capacitor ratio.
+
+3. Op-amp gain short of 60 dB
+-----------------------------
+
+Plain first-stage loads and a plain second stage gave 58.6 dB at typ and
+57.5 dB at fast_hot in a design-time .ac run. Cause: the short loads' output
+resistance. Fix: self-cascoded loads and second stage (a long lower device
+under a wide short one on a shared gate), which give 67.4 dB at typ in the
+same kind of run. The .ac figure is a design aid and is not signed off.
+
+4. Op-amp common-mode margin at fast_hot
+----------------------------------------
+
+The CMFB loop kept only 56.7 degrees at fast_hot in a design-time run.
+Cause: the CMFB crossover sat too close to the pole of the load bias node.
+Fix: 152 fF from the CMFB node to VDD and a 15.6 kOhm nulling resistor. The
+stability bench then gives at least 72 degrees on both loops at the three
+corners.
+
+5. bias_ok tripped early during a supply ramp
+---------------------------------------------
+
+The current detector tripped at 41% of the final current while VDD was
+0.6 V in the 10 us ramp. Cause: its copy of the pMOS bias line was inflated
+while the pMOS mirror sat in triode. A later version with detector devices
+at L = 4 um tripped at 47%, because their length did not match the core.
+Fix: the detector reads the nMOS bias line alone with devices of the core's
+own unit size (L = 2 um).
+
+6. Bias current spread over corners
+-----------------------------------
+
+With an rhigh resistor the core current spread from 2.1 to 11 uA over the
+corners. Cause: rhigh's large process and temperature spread. Fix: rppd,
+which gives 3.1 to 8.0 uA.
+
+7. Bank reset fought the op-amps
+--------------------------------
+
+The first bank reset tied the op-amp outputs to the VOCM line while cal was
+high. The op-amps pulled that 100 kOhm line down to 34 mV, the virtual grounds
+then sat 0.3 to 0.5 V above VCMI after release, and integrator2 went to its
+rail within four clocks (integrators bench, typ). Fix: the reset shorts the
+two outputs together and the virtual grounds to VCMI, so the op-amp's own
+CMFB holds the outputs at VOCM.
+
+8. Counter race in the phase generator
+--------------------------------------
+
+The first bank-line counter was a two-bit Gray counter whose flip-flops
+took their next state through multiplexers from each other, all clocked by
+one edge. In the simulator each flop's input changed about 0.1 ns after the
+clock, and with time steps above 0.5 ns the bank lines skipped states or
+vanished for whole clocks (phases bench with a 1 ns and a 2 ns step limit).
+A run with a 0.5 ns limit and reltol of 1e-4 gave the right sequence. Fix in
+the benches: breakpoints every 1 ns for 50 ns after each clock edge, which
+gave the right sequence in a 12 us run at typ. The counter itself keeps its
+structure for now, and the margin of its hold path is still to be shown.
+
+9. Whole-macro run time
+-----------------------
+
+With the step held to 0.5 ns everywhere, one whole-macro run took about 22
+CPU seconds per simulated microsecond at typ (a 30 us run), so a 262 us run
+would take over an hour and a half. Cause: about 760 PSP transistors at about
+11 ms per time point, and 2,400 points per microsecond. The breakpoint
+windows of failure 8 cut the points to about 850 per microsecond, which gives
+12 to 15 CPU seconds per microsecond. This misses the plan's 10 CPU minutes
+a run, and sign-off therefore simulates the whole macro at typ only.
+
+10. Comparator latch offset at slow_cold
+----------------------------------------
+
+Latch devices of 1 um by 0.13 um gave a raw offset of -20 mV at slow_cold
+for one seed, and the search then disagreed with the bisection by 12 mV.
+Cause: latch mismatch referred through a small pre-amplification at that
+corner. Fix: latch devices of 2 um by 0.3 um, which gave -2.75 mV.
+
+11. Threshold capacitor on one side
+-----------------------------------
+
+Twenty bit-0 capacitors switched onto one side raised that node's
+capacitance and gave a threshold of about 7.3 LSB. Fix: ten units move from
+one side to the other when thr is set, against ten fixed units on the other
+side, so each node's capacitance stays constant and the imbalance still
+changes by twenty units.
+
+12. Time steps at the offset bench's clock edges
+------------------------------------------------
+
+The offset bench stopped with 'timestep too small' at clock edges with a
+100 ns step limit and the default reltol. Fix: gear integration, reltol of
+1e-4 and a 10 ns step limit, with which all 20 samples at typ ran. The trip
+points still move by up to 1 mV, and one threshold by 1.5 mV, when only the
+step settings change. The cause is not found, so the offset figures carry
+that uncertainty.

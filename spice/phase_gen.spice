@@ -1,0 +1,86 @@
+* ----------------------------------------------------------------------
+* phase_gen.spice
+* Gated two-phase clock, bank lines and comparator strobe
+* ----------------------------------------------------------------------
+
+.subckt phase_gen clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd vss
+
+* clock gate
+Xgate    gclk_int clk en vdd vss                      sg13g2_lgcp_1
+Xgclk    gclk gclk_int vdd vss                        sg13g2_buf_1   ; 20 fF off-block load
+Xstart   started started_n gclk_int vdd en vdd vss   sg13g2_dfrbp_1
+
+* phase requests
+Xreq1    p1_int p2_late gclk_int vdd vss              sg13g2_nor2b_1
+Xreq2    p2_int gclk_int started_n p1_late vdd vss    sg13g2_nor3_1
+
+* early phases
+Xearly1  p1e p1_int vdd vss                           sg13g2_buf_2   ; 150 fF in 0.5 ns
+Xearly2  p2e p2_int vdd vss                           sg13g2_buf_2
+
+* main phases and complements
+* The tied nor4 pulls up through four series pMOS, so its MOS load sets
+* a fall delay of about 3 ns at typ and 1.8 ns at fast_hot.
+Xhold1   hold1_n p1_int p1_int p1_int p1_int vdd vss  sg13g2_nor4_1
+Xhold1c  vdd hold1_n vdd vdd sg13_lv_pmos w=5u l=3u ng=1 m=1   ; 15 um2 gate, p1e lead
+Xhold1i  hold1 hold1_n vdd vss                        sg13g2_inv_1
+Xdrv1a   hold1_b hold1 vdd vss                        sg13g2_inv_2
+Xdrv1    p1 hold1_b vdd vss                           sg13g2_inv_4   ; 250 fF in 0.5 ns
+Xdrv1b   p1b hold1 vdd vss                            sg13g2_inv_4
+Xhold2   hold2_n p2_int p2_int p2_int p2_int vdd vss  sg13g2_nor4_1
+Xhold2c  vdd hold2_n vdd vdd sg13_lv_pmos w=5u l=3u ng=1 m=1   ; as Xhold1c
+Xhold2i  hold2 hold2_n vdd vss                        sg13g2_inv_1
+Xdrv2a   hold2_b hold2 vdd vss                        sg13g2_inv_2
+Xdrv2    p2 hold2_b vdd vss                           sg13g2_inv_4
+Xdrv2b   p2b hold2 vdd vss                            sg13g2_inv_4
+
+* non-overlap delays
+* Each phase is sensed at its driven output, so the gap holds whatever
+* the load. The first stage sets most of the gap, the second leaves time
+* for the bank lines to settle before the next phase rises.
+Xgap1a   gap1_n p1 p1 p1 p1 vdd vss                   sg13g2_nor4_1
+Xgap1c   vdd gap1_n vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1  ; 100 um2, 11 ns at fast_hot
+Xgap1b   mid1 gap1_n vdd vss                          sg13g2_inv_1
+Xgap1d   late1_n mid1 mid1 mid1 mid1 vdd vss          sg13g2_nor4_1
+Xlate1c  vdd late1_n vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1   ; 16 um2, 2 ns at fast_hot
+Xgap1f   p1_late late1_n vdd vss                      sg13g2_inv_1
+Xgap2a   gap2_n p2 p2 p2 p2 vdd vss                   sg13g2_nor4_1
+Xgap2c   vdd gap2_n vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1  ; as Xgap1c
+Xgap2b   mid2 gap2_n vdd vss                          sg13g2_inv_1
+Xgap2d   late2_n mid2 mid2 mid2 mid2 vdd vss          sg13g2_nor4_1
+Xlate2c  vdd late2_n vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1   ; as Xlate1c
+Xgap2f   p2_late late2_n vdd vss                      sg13g2_inv_1
+
+* bank state
+* window is high from the fall of p1 to the fall of mid1. It blanks every
+* line and clocks the Gray counter, so a line never changes in a phase.
+* The first window only sets banked, which gives a0 to the first p2.
+Xwindow  window p1 mid1 vdd vss                       sg13g2_nor2b_1
+Xbanked  banked banked_n window vdd en vdd vss        sg13g2_dfrbp_1
+Xnext0   next0 c0 c1_n banked vdd vss                 sg13g2_mux2_1
+Xnext1   next1 c1 c0 banked vdd vss                   sg13g2_mux2_1
+Xstate0  c0 c0_n window next0 en vdd vss              sg13g2_dfrbp_1
+Xstate1  c1 c1_n window next1 en vdd vss              sg13g2_dfrbp_1
+Xlines   lines_on window banked vdd vss               sg13g2_nor2b_1
+
+* bank line decode
+Xdeca0   a0_n c0_n c1_n lines_on vdd vss              sg13g2_nand3_1
+Xdecb0   b0_n c0 c1_n lines_on vdd vss                sg13g2_nand3_1
+Xdeca1   a1_n c0 c1 lines_on vdd vss                  sg13g2_nand3_1
+Xdecb1   b1_n c0_n c1 lines_on vdd vss                sg13g2_nand3_1
+Xlinea0  a0 a0_n vdd vss                              sg13g2_inv_2   ; 80 fF in 0.3 ns
+Xlineb0  b0 b0_n vdd vss                              sg13g2_inv_2
+Xlinea1  a1 a1_n vdd vss                              sg13g2_inv_2
+Xlineb1  b1 b1_n vdd vss                              sg13g2_inv_2
+Xlinea0b a0b a0 vdd vss                               sg13g2_inv_2
+Xlineb0b b0b b0 vdd vss                               sg13g2_inv_2
+Xlinea1b a1b a1 vdd vss                               sg13g2_inv_2
+Xlineb1b b1b b1 vdd vss                               sg13g2_inv_2
+
+* comparator strobe
+Xstrobe  strobe_n p1b p1b p1b p1b vdd vss             sg13g2_nor4_1
+Xstrobec vdd strobe_n vdd vdd sg13_lv_pmos w=4u l=3u ng=1 m=1  ; 12 um2, 2.4 ns after p1
+Xstrobeb strobe_ready strobe_n vdd vss                sg13g2_buf_1
+Xckc     ckc p1e strobe_ready vdd vss                 sg13g2_and2_1
+
+.ends
