@@ -121,3 +121,32 @@ The offset bench stopped with 'timestep too small' at clock edges with a
 points still move by up to 1 mV, and one threshold by 1.5 mV, when only the
 step settings change. The cause is not found, so the offset figures carry
 that uncertainty.
+
+13. Long runs stopped at the p2 edge
+------------------------------------
+
+Whole-macro and integrator runs at typ stopped with a time step too small
+after 20 to 95 us, each about 19 ns after a falling clock edge, where p2
+rises. Runs at trtol 1 (which the co-simulated logic forces on the
+whole-macro deck) went on. An early version of the breakpoints also placed
+corners within rounding of the clock source's own corners. Fix: trtol of 1
+in the integrator bench and no override in the whole-macro deck, and
+breakpoints half a step off the clock edges.
+
+14. Operating point at slow_cold
+--------------------------------
+
+The whole-macro deck and the integrator bench fail their transient
+operating point at slow_cold (ss, 1.08 V, -40 C), with every node not a
+number, also with rshunt set. The block benches of the bias, op-amp,
+comparator and phase generator run at that corner. The cause is not found,
+so every whole-macro and integrator row is pending at slow_cold.
+
+15. Integrator figures at fast_hot and the loop decay
+-----------------------------------------------------
+
+At fast_hot the integrators bench reads a bank-equation error of 98% and a
+settling error of 0.26%, and the INT2 and INT3 ring decays with 74.1 us at
+typ and 79.9 us at fast_hot, against 66.0 us from the equations. The cause
+is not found yet. The ring still decays, so the loop poles stay inside the
+unit circle. The rows stay pending until the cause is found and fixed.

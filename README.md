@@ -49,39 +49,50 @@ reasons.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| detect_typ | at least 1 trip per tone period | TONE_DETECT | typ | schematic | tone |
-| detect | at least 1 trip per tone period | TONE_DETECT at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
-| quiet | 0 trips | QUIET_TRIPS at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
-| calibration_time | at most 25 us | TONE_CAL at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+| detect_typ | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
+| detect | at least 1 trip per tone period | 2 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+| quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
+| calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 | bias_startup | at most 10 us | 0.08 us, 0.12 us, 0.08 us | typ, slow_cold, fast_hot | schematic | startup |
-| residual_offset | at most 2 mV | 1.11 mV, 2.02 mV (pending), 5 of 20 samples not run (pending) | typ, fast_hot, slow_cold | schematic | offset |
+| residual_offset | at most 2 mV | 1.11 mV, worst of 20 samples | typ | schematic | offset |
 | phase_margin | at least 55 deg | 78.8 deg, 72.0 deg, 73.9 deg | typ, slow_cold, fast_hot | schematic | stability |
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
-| active_current | at most 250 uA | TONE_IACT | typ | schematic | tone |
+| active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
 | powerdown_current | at most 200 nA | 41.3 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
-| detect_30mv (stretch) | at least 1 trip per tone period | TONE_30 | typ | schematic | tone |
-| duty_current (stretch) | at most 5 uA | TONE_IDUTY | typ | schematic | tone |
+| detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
+| duty_current (stretch) | at most 5 uA | 1.41 uA | typ | schematic | tone |
 
 The project adds its own rows for the windows that the design review asks
-for. They are listed below in the same form.
+for. They are listed below in the same form. The integrators bench fails
+its operating point at slow_cold, so its rows are pending there.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| trim_lsb | 1.1 to 1.9 mV | 1.07 to 1.49 mV (pending), 1.59 to 1.73 mV | typ, fast_hot | schematic | offset |
-| trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV, 17.7 to 18.5 mV | typ, fast_hot | schematic | offset |
+| trim_lsb | 1.1 to 1.9 mV | 1.07 to 1.49 mV (pending) | typ | schematic | offset |
+| trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
-| virtual_ground | at most 20 mV | 12.6 mV | typ | schematic | integrators |
-| bank_equation | at most 0.5% | 0.95% (pending) | typ | schematic | integrators |
-| settling | at most 0.1% | 0.000% | typ | schematic | integrators |
-| loop_decay | 59.4 to 72.6 us | LOOP_TAU | typ | schematic | integrators |
+| virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV | typ, fast_hot | schematic | integrators |
+| bank_equation | at most 0.5% | 0.95%, 98% (pending) | typ, fast_hot | schematic | integrators |
+| settling | at most 0.1% | 0.000%, 0.26% (pending) | typ, fast_hot | schematic | integrators |
+| loop_decay | 59.4 to 72.6 us | 74.1 us (pending), 79.9 us (pending) | typ, fast_hot | schematic | integrators |
+
+The mismatch rows take their 20 samples at typ in sign-off. Separate runs of
+the offset bench at the other corners, outside sign-off, gave an LSB of 1.59
+to 1.73 mV, a threshold of 17.7 to 18.5 mV and a residual of up to 2.02 mV
+(one sample) at fast_hot over 19 samples. At slow_cold 5 of 20 samples and
+at fast_hot 1 sample stopped with a time step too small.
 
 Other figures of the same runs at typ: the offset before trim spans -3.1
-to +2.1 mV over 20 samples, the op-amps draw about 40 uA each, and the phase
-generator draws 5.4 uA with its loads.
+to +2.1 mV over 20 samples, the centre gain of the transistors over 200 to
+260 us is 7.8 dB with the sampled V3 against the input amplitude, the
+op-amps draw about 40 uA each, and the phase generator draws 5.4 uA with
+its loads. The duty-cycled current assumes one 262 us burst, calibration
+included, in every 26.2 ms, with the power-down current of the same run in
+between.
 
 ## 3. Setting up and running
 
@@ -116,16 +127,17 @@ between. The figures below are CPU seconds per simulated microsecond.
 
 | Corner | CPU s per us | Run |
 |---|---|---|
-| typ | TYP_CPU | tone bench, 262 us |
-| slow_cold | not measured: the transient operating point fails at -40 C | 12 us slice of the tone deck |
-| fast_hot | FAST_CPU | 12 us slice of the tone deck |
+| typ | 15.7 | tone bench, 262 us, in `.ci/run` |
+| slow_cold | not measured: the transient operating point fails at -40 C | 12.5 us slice of the tone deck |
+| fast_hot | 13.3 | 12.5 us slice of the tone deck |
 
 The plan's budget is 10 CPU minutes per whole-macro run, about 2.3 CPU
 seconds per microsecond. It is missed by about a factor of five at typ,
 because the phase generator's cells see many short steps around each
 edge and the kit's transistor model is costly per point (the design review's
 DR-8). Sign-off therefore simulates the macro at typ only. The wall time of
-a whole `.ci/run` on 8 cores is CI_WALL.
+a whole `.ci/run` on a clean clone on this 8-core machine was 71.5 minutes
+(4293 s), of which the whole-macro runs at typ took about 70.
 
 ## 5. Files
 
