@@ -113,9 +113,9 @@ specification from the benches, with ngspice 45 (OSDI and d_cosim), xschem,
 Icarus Verilog and Yosys as installed on this machine, and the IHP SG13G2
 PDK under `$PDK_ROOT`. These tools come with the machine and are not served
 by the package registries, so `.ci/run` checks for them and stops if one is
-missing. The last line of a `signoff run` is its verdict, and only SIGNOFF
-PASS is signed off. SIGNOFF OPEN means that every failure is on the pending
-list in `signoff/pending`.
+missing. The last line of a `signoff run` is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
+pending list in `signoff/pending`.
 
 ## 4. Run times
 
