@@ -150,3 +150,14 @@ settling error of 0.26%, and the INT2 and INT3 ring decays with 74.1 us at
 typ and 79.9 us at fast_hot, against 66.0 us from the equations. The cause
 is not found yet. The ring still decays, so the loop poles stay inside the
 unit circle. The rows stay pending until the cause is found and fixed.
+
+16. Tone phase of the tone bench
+--------------------------------
+
+The tone bench sets the tone phase that puts the ideal ladder's V3 samples
+at +-45 degrees, the worst case for a detector that samples four times per
+period. In the transistor run at typ the held samples sit near 65 and
+110 mV, about 15 degrees from that case. Cause: the transistor filter's
+phase at the centre differs from the ideal ladder's. The detection still
+holds (two trips per period), and the fix, a phase taken from the
+transistor filter's own run, is still to be made.
