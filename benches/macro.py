@@ -117,13 +117,16 @@ def run(kind):
     ngspice.run(work, "macro", deck(kind, vdd, vin_pp, root))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s_per_us = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / (T_STOP * 1e6)))
-    data = np.loadtxt(os.path.join(work, "macro.txt"))
-    t = data[:, 0]
+    t, det, ready, en, supply, v3 = load(work)
     if t[-1] < T_STOP * 0.999:
         sys.exit("macro.py: the transient stopped at %g s" % t[-1])
-    det, ready, en, supply = data[:, 1], data[:, 3], data[:, 5], -data[:, 9]
-    v3 = data[:, 11] - data[:, 13]
     return t, det, ready, en, supply, v3, vdd, vin_pp
+
+
+def load(work):
+    """Time, DET, READY, EN, supply current and differential V3 of a run."""
+    data = np.loadtxt(os.path.join(work, "macro.txt"))
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], -data[:, 9], data[:, 11] - data[:, 13]
 
 
 def figures(kind, t, det, ready, en, supply, v3, vdd, vin_pp):

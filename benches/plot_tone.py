@@ -7,21 +7,23 @@
     python3 benches/plot_tone.py RUN_FOLDER LABEL
 """
 
+import os
 import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import macro  # noqa: E402
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    data = np.loadtxt(sys.argv[1] + "/macro.txt")
-    t = data[:, 0] * 1e6
-    det, ready, v3 = data[:, 1], data[:, 3], (data[:, 11] - data[:, 13]) * 1e3
+    t, det, ready, _, _, v3 = macro.load(sys.argv[1])
+    t, v3 = t * 1e6, v3 * 1e3
 
     figure, (start, window) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=90)
     figure.suptitle("Tone bench, 100 mVpp at 250 kHz, typ: " + sys.argv[2], fontsize=9)

@@ -42,8 +42,10 @@ testbench.
 
 The table below holds each row of the specification, its limit, the figure
 reached, the corner and the source of the figure. Every figure is from the
-schematic (transistors with estimated wire loads) and was produced by
-`signoff sim signoff/naktone.toml BENCH --corner CORNER`, named in the last
+schematic (transistors with estimated wire loads). The figures at typ of the
+tone, quiet, offset, idle and integrators benches come from the `.ci/run`
+of the first sign-off, and the others from `signoff sim
+signoff/naktone.toml BENCH --corner CORNER` with the bench named in the last
 column. Rows marked pending are listed in `signoff/pending` with their
 reasons.
 
@@ -59,7 +61,7 @@ reasons.
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
 | active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
-| powerdown_current | at most 200 nA | 41.3 nA | typ | schematic | idle |
+| powerdown_current | at most 200 nA | 41.4 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
 | detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
