@@ -204,7 +204,17 @@ STARTUP = ["ib_ramp10", "ib_ramp100", "ib_toggle", "vdd_ramp10", "vdd_ramp100",
            "vcmi_toggle", "vocm_toggle"]
 
 PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0b",
-          "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
+          "a1", "a1b", "b0", "b0b", "b1", "b1b", "a0e", "a1e", "b0e", "b1e", "ra", "rb", "calb", "ckc", "i_dut"]
+
+
+# outputs held high in power-down: complements and both bank resets
+IDLE_HIGH = {"p1b", "p2b", "a0b", "a1b", "b0b", "b1b", "ra", "rb"}
+
+
+def overlap_time(time, first, second, level):
+    """Total time for which both signals are high."""
+    both = (first > level) & (second > level)
+    return float(np.sum(np.diff(time)[both[:-1] & both[1:]]))
 
 
 def ramp_end(time, supply):
@@ -265,8 +275,8 @@ def phases(path, cycles=4):
     first = first_crossing(time, wave["p1"], level, "rise", start)
     idle = -mean_between(time, wave["i_dut"], time[0] + 0.1 * (start - time[0]), start - 0.05 * (start - time[0]))
     before = start - 0.05 * (start - time[0])
-    wrong = [name for name in PHASES[3:-1]
-             if is_high(time, wave[name], level, before) != name.endswith("b")]
+    wrong = [name for name in PHASES[3:-1] if name != "calb"
+             and is_high(time, wave[name], level, before) != (name in IDLE_HIGH)]
     keep = time >= start
     time = time[keep]
     wave = {name: signal[keep] for name, signal in wave.items()}
@@ -276,6 +286,13 @@ def phases(path, cycles=4):
     leads = np.concatenate([early_leads(time, wave["p1e"], wave["p1"], level),
                             early_leads(time, wave["p2e"], wave["p2"], level)])
     lines = {name: wave[name] for name in ("a0", "b0", "a1", "b1")}
+    early = {name: wave[name + "e"] for name in lines}
+    # a line still on at the end of the record has no lead to give
+    vg_leads = np.concatenate([early_leads(time, early[name], lines[name], level) for name in lines
+                               if len(crossings(time, lines[name], level, "fall"))])
+    resets = {"a": wave["ra"], "b": wave["rb"]}
+    overlap = max(overlap_time(time, resets[name[0]], signal, level)
+                  for group in (lines, early) for name, signal in group.items())
     gates = {name: wave[name] for name in ("p1", "p2")}
     closed = crossings(time, wave["p1"], level, "fall")
     strobe = [first_crossing(time, wave["ckc"], level, "rise", rise) - rise
@@ -295,7 +312,10 @@ def phases(path, cycles=4):
             ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
             ("bank_lead_ns", min(lead) * 1e9),
             ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
-            ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
+            ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])
+             + bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
+            ("vg_lead_ns", vg_leads.min() * 1e9),
+            ("reset_overlap_ns", overlap * 1e9),
             ("ckc_delay_ns", min(strobe) * 1e9),
             ("ckc_lead_ns", strobe_end.min() * 1e9),
             ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),

@@ -25,7 +25,7 @@ F_TONE    = 250e3
 T_STOP    = T_ENABLE + T_WINDOW[1] + 0.5e-6
 DUTY      = 0.01
 
-MAX_STEP  = 20e-9
+MAX_STEP  = 50e-9
 
 # The ideal-op-amp run of the ladder puts the V3 samples on the peaks of a
 # tone of phase 45 degrees, so a phase of 0 puts them at +-45 degrees, the
@@ -68,8 +68,6 @@ def deck(kind, vdd, vin_pp, root):
         lines += [handle.read().replace("$ROOT", root)]
     lines += [".include %s" % os.path.join(root, level) for level in LEVELS]
     lines += [
-        "* The co-simulated logic cuts trtol to 1 for the whole deck. Runs with",
-        "* the default of 7 stopped with a time step too small after 50 to 75 us.",
         ".options method=gear",
         "",
         "* supplies: the macro alone on vsup",
@@ -91,8 +89,6 @@ def deck(kind, vdd, vin_pp, root):
         "xdut vdd 0 clk en inp inn det ready naktone",
         "cdet  det   0 10f",
         "cready ready 0 10f",
-        "",
-        ngspice.clock_ticks(T_STOP),
     ]
     if kind == "quiet":
         lines += ["", "* banks pre-charged before enable"] + precharge_lines()
@@ -100,6 +96,8 @@ def deck(kind, vdd, vin_pp, root):
         "",
         ".control",
         "set num_threads=1",
+        "* The co-simulated logic would cut trtol to 1 for the whole deck.",
+        "set xtrtol=7",
         "save v(det) v(ready) v(en) v(clk) i(vsup) v(xdut.v3p) v(xdut.v3n)",
         "tran %g %g" % (MAX_STEP, T_STOP),
         "wrdata macro.txt v(det) v(ready) v(en) v(clk) i(vsup) v(xdut.v3p) v(xdut.v3n)",
