@@ -207,6 +207,12 @@ PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0
           "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
 
 
+ENABLED_BEFORE_US = 1.0
+MIN_CURRENT_UA    = 1.0
+FINAL_TOLERANCE   = 0.10
+OK_LEVEL          = 0.8
+
+
 def ramp_end(time, supply):
     final = supply[-1]
     reached = np.flatnonzero(supply >= 0.999 * final)
@@ -226,6 +232,20 @@ def startup(path):
     if not len(enable) or not len(disable) or disable[-1] > enable[-1]:
         raise MeasureError("enable toggle not found")
     cases.append(("toggle", enable[-1]))
+
+    # A dead bias settles at once on its own final value, so every case must
+    # end at the current the bias carried while enabled before the toggle.
+    enabled = np.interp(disable[-1] - ENABLED_BEFORE_US * 1e-6, time, wave["ib_toggle"])
+    if enabled < MIN_CURRENT_UA * 1e-6:
+        raise MeasureError(f"enabled bias current {enabled * 1e6:.3g} uA is below {MIN_CURRENT_UA} uA")
+    for name, _ in cases:
+        final = wave[f"ib_{name}"][-1]
+        if abs(final - enabled) > FINAL_TOLERANCE * enabled:
+            raise MeasureError(f"final current of {name} is {final * 1e6:.3g} uA against {enabled * 1e6:.3g} uA enabled")
+        supply = wave["en_toggle"].max() if name == "toggle" else wave[f"vdd_{name}"][-1]
+        ok = wave[f"ok_{name}"][-1]
+        if ok < OK_LEVEL * supply:
+            raise MeasureError(f"bias_ok of {name} ends at {ok:.3g} V, below {OK_LEVEL:g} VDD")
 
     for name, start in cases:
         current = wave[f"ib_{name}"]
@@ -249,6 +269,7 @@ def startup(path):
         settle = settle_time(time, wave[f"{name}_toggle"], enable[-1], tolerance=0.01)
         figures.append((f"{name}_settle_us", settle * 1e6))
     figures.append(("ib_ua", wave["ib_toggle"][-1] * 1e6))
+    figures.append(("ib_enabled_ua", enabled * 1e6))
     figures.append(("vcmi_v", wave["vcmi_toggle"][-1]))
     figures.append(("vocm_v", wave["vocm_toggle"][-1]))
     span = enable[-1] - disable[-1]

@@ -238,6 +238,66 @@ def test_startup_slow_ramp_counts_from_ramp_end(tmp_path):
     assert settle[0] == pytest.approx(4.5, abs=0.02)
 
 
+def test_startup_enabled_current(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[2] = np.where(time < 20e-6, 4.8e-6, waves[2] * 0.95)
+    waves[0] = waves[0] * 0.95
+    waves[1] = waves[1] * 1.05
+    path = tmp_path / "startup.txt"
+    write_wrdata(path, time, waves)
+    values = dict(edges.startup(str(path)))
+    assert values["ib_enabled_ua"] == pytest.approx(4.8, rel=0.001)
+
+
+def run_startup(tmp_path, waves):
+    time = np.linspace(0, 130e-6, 13001)
+    path = tmp_path / "startup.txt"
+    write_wrdata(path, time, waves)
+    return edges.startup(str(path))
+
+
+def test_startup_dead_bias_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    for index in (0, 1, 2):
+        waves[index] = np.full_like(time, 2e-12)
+    for index in (6, 7, 8):
+        waves[index] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="enabled bias current"):
+        run_startup(tmp_path, waves)
+
+
+def test_startup_one_dead_case_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    for index in (0, 1):
+        waves = startup_waves(time)
+        waves[index] = np.full_like(time, 2e-12)
+        with pytest.raises(MeasureError, match="final current"):
+            run_startup(tmp_path, waves)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.88, True), (0.92, False), (1.08, False), (1.12, True)])
+def test_startup_final_current_window(tmp_path, factor, fails):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[1] = waves[1] * factor
+    if fails:
+        with pytest.raises(MeasureError, match="final current of ramp100"):
+            run_startup(tmp_path, waves)
+    else:
+        run_startup(tmp_path, waves)
+
+
+@pytest.mark.parametrize("index", [6, 7, 8])
+def test_startup_bias_ok_below_level_fails(tmp_path, index):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[index] = waves[index] * 0.75
+    with pytest.raises(MeasureError, match="bias_ok"):
+        run_startup(tmp_path, waves)
+
+
 def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert edges.main(["edges.py", "startup"]) == 1
