@@ -142,19 +142,19 @@ C {lab_pin.sym} 20 670 0 0 {name=l71 lab=ib1}
 C {lab_pin.sym} -20 700 0 0 {name=l72 lab=nbias}
 C {lab_pin.sym} 20 730 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=l74 lab=vss}
-T {two M1 units, 4.8 uA} 40 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.9 uA at typ} 40 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 700 0 0 {name=M14 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 670 0 0 {name=l75 lab=ib2}
 C {lab_pin.sym} 220 700 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 260 730 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 260 700 0 0 {name=l78 lab=vss}
-T {two M1 units, 4.8 uA} 280 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.9 uA at typ} 280 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 700 0 0 {name=M15 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l79 lab=ib3}
 C {lab_pin.sym} 460 700 0 0 {name=l80 lab=nbias}
 C {lab_pin.sym} 500 730 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 500 700 0 0 {name=l82 lab=vss}
-T {two M1 units, 4.8 uA} 520 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.9 uA at typ} 520 740 0 0 0.2 0.2 {}
 
 T {-------------------- vocm and vcmi references --------------------} 1160 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -200 0 0 {name=MPE l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
