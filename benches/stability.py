@@ -19,8 +19,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
 
 # ---------------------------------------------------------------- settings
-VCMI = {"typ": 0.35, "slow_cold": 0.30, "fast_hot": 0.45}
-
 TONES_MHZ = [0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5, 5.5, 6, 7, 8, 10, 12, 15, 20]
 DM_VOLT   = 2e-3      # per tone, differential
 DM_AMP    = 40e-9     # per tone, differential
@@ -134,17 +132,11 @@ vdd vdd 0 {{vdd}}
 vdig vdig 0 {{vdd}}
 vss vss 0 0
 
-* bias block stand-in: 5 uA through an nMOS mirror, off with en
-vref vref 0 {{vdd}}
-iref vref nref {iref}
-xmref nref nref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-xmout ib nref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1
-
-* references behind 1 kOhm
-vocm_src vocm_src 0 {{vdd/2}}
-rocm vocm_src vocm 1k
-vcmi_src vcmi_src 0 {vcmi}
-rcmi vcmi_src vcmi 1k
+* bias cell: this op-amp's current, both references, and the other two
+* op-amp bias diodes as loads
+xbias en ib ib_2 ib_3 vcmi vocm bias_ok vdd vss bias
+xload_2 ib_2 ib_2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
+xload_3 ib_3 ib_3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 
 *---------------------------------------------------------------- clocks and controls
 vp1 p1_src 0 {p1}
@@ -188,20 +180,20 @@ bic 0 cmx i={cm_amp}
 
 *---------------------------------------------------------------- run
 .options method=gear reltol=1e-4 abstol=1e-13 vntol=1e-7
-.save v(xp) v(xn) v(vgp) v(vgn) v(cmx) v(cmy) i(vmp) i(vmn) i(vmc) i(vdd) v(outp) v(outn)
+.save v(xp) v(xn) v(vgp) v(vgn) v(cmx) v(cmy) i(vmp) i(vmn) i(vmc) i(vdd) v(outp) v(outn) v(vocm) v(vcmi)
 .control
 set num_threads=1
 tran 0.1n {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames
-wrdata {data} v(xp) v(xn) v(vgp) v(vgn) v(cmx) v(cmy) i(vmp) i(vmn) i(vmc) i(vdd) v(outp) v(outn)
+wrdata {data} v(xp) v(xn) v(vgp) v(vgn) v(cmx) v(cmy) i(vmp) i(vmn) i(vmc) i(vdd) v(outp) v(outn) v(vocm) v(vcmi)
 quit
 .endc
 .end
 """
 
 
-def write_deck(workdir, header, netlist, corner, vdd):
+def write_deck(workdir, header, netlist, vdd):
     probe = workdir / "ota_probe.spice"
     probe.write_text(probe_copy(netlist.read_text()))
 
@@ -210,10 +202,10 @@ def write_deck(workdir, header, netlist, corner, vdd):
     reset_bar = [(0, 0), (RESET_US, 0), (RESET_US + 1e-4, vdd)]
     data = workdir / "stability.dat"
     deck = DECK.format(
-        header=header, netlist=netlist, probe=probe, vcmi=VCMI[corner],
+        header=header, netlist=netlist, probe=probe,
         p1=clock(vdd, 1, False), p1b=clock(vdd, 1, True),
         p2=clock(vdd, 2, False), p2b=clock(vdd, 2, True),
-        en=pwl(enable), iref=pwl([(t, 5e-6 * v / vdd) for t, v in enable]), rst=pwl(reset), rstb=pwl(reset_bar),
+        en=pwl(enable), rst=pwl(reset), rstb=pwl(reset_bar),
         dm_volt_half=tones(DM_VOLT / 2, VOLT_US),
         dm_amp_half=tones(DM_AMP / 2, AMP_US),
         cm_volt=tones(CM_VOLT, VOLT_US),
@@ -285,16 +277,13 @@ def main():
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    if corner not in VCMI:
-        raise RuntimeError(f"no VCMI for corner {corner}")
 
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi = [pdk / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
     (workdir / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
 
-    deck, data = write_deck(workdir, header, netlist, corner, vdd)
+    deck, data = write_deck(workdir, header, netlist, vdd)
     if data.exists():
         data.unlink()
     with open(workdir / "stability.log", "w") as log:
@@ -314,6 +303,8 @@ def main():
     # the source sees vdd as positive into the circuit
     supply = -window_mean(wave["time"], wave["i(vdd)"], SUPPLY_US)
     leak = -window_mean(wave["time"], wave["i(vdd)"], LEAK_US)
+    vocm = window_mean(wave["time"], wave["v(vocm)"], SUPPLY_US)
+    vcmi = window_mean(wave["time"], wave["v(vcmi)"], SUPPLY_US)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"pm_deg = {dm_margin:.2f}")
@@ -323,6 +314,8 @@ def main():
     print(f"dm_crossover_mrad_s = {2 * np.pi * dm_unity / 1e6:.2f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
     print(f"leak_na = {leak * 1e9:.3f}")
+    print(f"vocm_v = {vocm:.4f}")
+    print(f"vcmi_v = {vcmi:.4f}")
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
 
