@@ -75,7 +75,7 @@ C {lab_pin.sym} 240 370 0 0 {name=l33 lab=m2_source}
 C {lab_pin.sym} 240 430 0 0 {name=l34 lab=vss}
 T {20.6k sets 2.4 uA at typ} 280 380 0 0 0.2 0.2 {}
 T {The cascodes keep both nMOS drains near nbias.
-Without them the weak-inversion core moves 9% with VDD,
+Without them the weak-inversion core moves 10% with VDD,
 and the PTAT share of vocm with it.} -40 480 0 0 0.2 0.2 {}
 
 T {-------------------- power-down clamps --------------------} 440 -320 0 0 0.3 0.3 {}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 980 -30 0 0 {name=l59 lab=kick}
 C {lab_pin.sym} 940 0 0 0 {name=l60 lab=nbias}
 C {lab_pin.sym} 980 30 0 0 {name=l61 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l62 lab=vss}
-T {one M1 unit, beats M9 by 40x at slow_cold} 1000 40 0 0 0.2 0.2 {}
+T {one M1 unit, holds kick low at every corner} 1000 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 200 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 170 0 0 {name=l63 lab=kick}
 C {lab_pin.sym} 940 200 0 0 {name=l64 lab=en_n}
@@ -142,19 +142,19 @@ C {lab_pin.sym} 20 670 0 0 {name=l71 lab=ib1_drain}
 C {lab_pin.sym} -20 700 0 0 {name=l72 lab=nbias}
 C {lab_pin.sym} 20 730 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 20 700 0 0 {name=l74 lab=vss}
-T {two M1 units, 5.9 uA at typ} 40 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.7 uA at typ} 40 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 700 0 0 {name=M14 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 670 0 0 {name=l75 lab=ib2_drain}
 C {lab_pin.sym} 220 700 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 260 730 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 260 700 0 0 {name=l78 lab=vss}
-T {two M1 units, 5.9 uA at typ} 280 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.7 uA at typ} 280 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 700 0 0 {name=M15 l=4u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l79 lab=ib3_drain}
 C {lab_pin.sym} 460 700 0 0 {name=l80 lab=nbias}
 C {lab_pin.sym} 500 730 0 0 {name=l81 lab=vss}
 C {lab_pin.sym} 500 700 0 0 {name=l82 lab=vss}
-T {two M1 units, 5.9 uA at typ} 520 740 0 0 0.2 0.2 {}
+T {two M1 units, 5.7 uA at typ} 520 740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MS13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l83 lab=ib1}
 C {lab_pin.sym} -20 900 0 0 {name=l84 lab=en}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 460 900 0 0 {name=l92 lab=en}
 C {lab_pin.sym} 500 930 0 0 {name=l93 lab=ib3_drain}
 C {lab_pin.sym} 500 900 0 0 {name=l94 lab=vss}
 T {off in power-down} 520 940 0 0 0.2 0.2 {}
-T {The weak-inversion mirrors leak 5 nA each with nbias at 0 V.
+T {The weak-inversion mirrors leaked 5 nA each with nbias at 0 V.
 A drain switch stacks a second off device in power-down.} -40 1000 0 0 0.2 0.2 {}
 
 T {-------------------- vocm and vcmi references --------------------} 1160 -320 0 0 0.3 0.3 {}
@@ -206,7 +206,7 @@ C {sg13g2_pr/rppd.sym} 1440 400 0 0 {name=RD3 w=0.5u l=233u model=rppd body=vss 
 C {lab_pin.sym} 1440 370 0 0 {name=l110 lab=vcmi}
 C {lab_pin.sym} 1440 430 0 0 {name=l111 lab=vss}
 T {RD2 + RD3 = 10 x R1, 206k} 1480 380 0 0 0.2 0.2 {}
-T {vocm = 0.53 VEB + 4.7 I R1: the PNP's fall with temperature
+T {vocm = 0.56 VEB + 4.4 I R1: the PNP's fall with temperature
 cancels the rise of the core's PTAT current, and every ratio is rppd
 against R1, so neither VDD nor the rppd corner sets the level.
 The resistors hang below pMOS mirrors only, so they carry
@@ -249,9 +249,9 @@ C {sg13g2_pr/rppd.sym} 2600 200 0 0 {name=R4 w=0.5u l=160u model=rppd body=vss s
 C {lab_pin.sym} 2600 170 0 0 {name=l132 lab=m25_source}
 C {lab_pin.sym} 2600 230 0 0 {name=l133 lab=vss}
 T {four R1 lengths} 2640 180 0 0 0.2 0.2 {}
-T {M25 sinks about I/2 at the operating point, so M24 wins by 4x.
-Below it both fall, M24 with the undegenerated M1 law and M25
-almost without degeneration at 8x, so M25 wins by up to 4x.} 2320 300 0 0 0.2 0.2 {}
+T {M25 sinks about I/2 at the operating point, so M24 wins by 4.8x.
+Near zero current M25 has almost no degeneration and wins by 2x,
+so bias_ok rises at 4 to 7% of the final current.} 2320 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2840 -200 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -230 0 0 {name=l134 lab=vdd}
 C {lab_pin.sym} 2820 -200 0 0 {name=l135 lab=en}
