@@ -207,6 +207,7 @@ PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0
           "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
 
 
+# startup limits
 ENABLED_BEFORE_US = 1.0
 MIN_CURRENT_UA    = 1.0
 FINAL_TOLERANCE   = 0.10

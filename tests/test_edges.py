@@ -277,6 +277,14 @@ def test_startup_one_dead_case_fails(tmp_path):
             run_startup(tmp_path, waves)
 
 
+def test_startup_no_restart_after_toggle_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[2] = np.where(time < 20e-6, 5e-6, 2e-12)
+    with pytest.raises(MeasureError, match="final current of toggle"):
+        run_startup(tmp_path, waves)
+
+
 @pytest.mark.parametrize("factor, fails", [(0.88, True), (0.92, False), (1.08, False), (1.12, True)])
 def test_startup_final_current_window(tmp_path, factor, fails):
     time = np.linspace(0, 130e-6, 13001)
