@@ -207,8 +207,9 @@ PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0
           "a1", "a1b", "b0", "b0b", "b1", "b1b", "a0e", "a1e", "b0e", "b1e", "ra", "rb", "calb", "ckc", "i_dut"]
 
 
-# outputs held high in power-down: complements and both bank resets
-IDLE_HIGH = {"p1b", "p2b", "a0b", "a1b", "b0b", "b1b", "ra", "rb"}
+# outputs held high in power-down: p1, the complements, the virtual-ground
+# lines and both bank resets
+IDLE_HIGH = {"p1", "p1e", "p2b", "a0b", "a1b", "b0b", "b1b", "a0e", "a1e", "b0e", "b1e", "ra", "rb"}
 
 
 def overlap_time(time, first, second, level):
@@ -299,7 +300,18 @@ def phases(path, cycles=4):
     before = start - 0.05 * (start - time[0])
     wrong = [name for name in PHASES[3:-1] if name != "calb"
              and is_high(time, wave[name], level, before) != (name in IDLE_HIGH)]
-    keep = time >= start
+    period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
+    supply = -mean_between(time, wave["i_dut"], first, first + cycles * period)
+
+    # output lines against their bank's reset from enable on
+    overlap_out = max(overlap_time(time[time >= start], wave["r" + name[0]][time >= start],
+                                   wave[name][time >= start], level)
+                      for name in ("a0", "b0", "a1", "b1"))
+
+    # Until the first gated clock every virtual-ground line and both resets
+    # are held on, so the line checks start just after it.
+    clocked = first_crossing(time, wave["p1"], level, "fall", start)
+    keep = time >= clocked
     time = time[keep]
     wave = {name: signal[keep] for name, signal in wave.items()}
 
@@ -313,9 +325,17 @@ def phases(path, cycles=4):
     vg_leads = np.concatenate([early_leads(time, early[name], lines[name], level) for name in lines
                                if len(crossings(time, lines[name], level, "fall"))])
     resets = {"a": wave["ra"], "b": wave["rb"]}
-    overlap = max(overlap_time(time, resets[name[0]], signal, level)
-                  for group in (lines, early) for name, signal in group.items())
+    overlap = max([overlap_out] + [overlap_time(time, resets[name[0]], signal, level)
+                                   for name, signal in early.items()])
     gates = {name: wave[name] for name in ("p1", "p2")}
+    # the record starts after the first bank, so the sequence starts at the next
+    order = ["a0", "b0", "a1", "b1"]
+    firsts = {name: crossings(time, lines[name], level, "rise") for name in order}
+    firsts = {name: rises[0] for name, rises in firsts.items() if len(rises)}
+    if not firsts:
+        raise MeasureError("no bank line rises")
+    opening = order.index(min(firsts, key=firsts.get))
+    sequence = order[opening:] + order[:opening]
     closed = crossings(time, wave["p1"], level, "fall")
     strobe = [first_crossing(time, wave["ckc"], level, "rise", rise) - rise
               for rise in crossings(time, wave["p1"], level, "rise") if rise < closed[-1]]
@@ -326,16 +346,14 @@ def phases(path, cycles=4):
             if (p2_rises > rise).any()]
     if not lead:
         raise MeasureError("no bank line rises before a p2")
-    period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
-    stop = first + cycles * period
     return [("gap_min_ns", gaps.min() * 1e9),
             ("gap_max_ns", gaps.max() * 1e9),
             ("early_ns", leads.min() * 1e9),
             ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
             ("bank_lead_ns", min(lead) * 1e9),
             ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
-            ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])
-             + bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
+            ("bank_state_errors", bank_errors(time, lines, gates, level, sequence)
+             + bank_errors(time, early, gates, level, sequence)),
             ("vg_lead_ns", vg_leads.min() * 1e9),
             ("reset_overlap_ns", overlap * 1e9),
             ("ckc_delay_ns", min(strobe) * 1e9),
@@ -343,7 +361,7 @@ def phases(path, cycles=4):
             ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),
                                  pulse_widths(time, wave["p2"], level).min()) * 1e9),
             ("idle_state_errors", len(wrong)),
-            ("i_phase_ua", -mean_between(time, wave["i_dut"], first, stop) * 1e6),
+            ("i_phase_ua", supply * 1e6),
             ("i_idle_na", idle * 1e9)]
 
 

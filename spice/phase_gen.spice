@@ -40,9 +40,11 @@ xstart   started vdd gclk_int en vdd vss         sg13g2_dlhrq_1
 xstartn  started_n started vdd vss               sg13g2_inv_1
 
 * phase requests
-xreq1    p1_int p2_late gclk_int vdd vss         sg13g2_nor2b_1
+* Before the first clock p1 and p1e are held high, so every branch plate
+* sits on VCMI, VOCM or a driven input, and none floats in power-down.
+xreq1    p1_int_n gclk_int started_n p2_lateb vdd vss  sg13g2_o21ai_1
+xreq1i   p1_int p1_int_n vdd vss                 sg13g2_inv_1
 xreq2    p2_int gclk_int started_n p1_late vdd vss  sg13g2_nor3_1
-xreq1n   p1_int_n p1_int vdd vss                 sg13g2_inv_1
 
 * early phases
 xearly1  p1e p1_int vdd vss                      sg13g2_buf_2   ; 150 fF in 0.5 ns
@@ -71,8 +73,11 @@ xgap2    p2 p2b p2_late p2_lateb  vdd vss phase_fall rlen=167u cside=11.5u  ; 12
 * line windows
 xwinv    window_v p1 p1_late vdd vss             sg13g2_nor2b_1
 xwino    window_o w1 p1_late vdd vss             sg13g2_nor2b_1
-xonv     on_v window_v started_n vdd vss         sg13g2_nor2_1
-xono     on_o window_o started_n vdd vss         sg13g2_nor2_1
+* The lines start one buffer after the resets drop, so no bank is reset
+* and connected at once when the first clock arrives.
+xstartd  started_nd started_n vdd vss            sg13g2_buf_1
+xonv     on_v window_v started_nd vdd vss        sg13g2_nor2_1
+xono     on_o window_o started_nd vdd vss        sg13g2_nor2_1
 
 * bank state
 * A two-bit Johnson counter stepped as the output lines go off. Each flop
@@ -83,14 +88,16 @@ xc0      c0 c0_n count c1_n en vdd vss           sg13g2_dfrbp_1
 xc1      c1 c1_n count c0   en vdd vss           sg13g2_dfrbp_1
 
 * virtual-ground lines, nMOS gates only
+* All four are on before the first clock, so with both banks reset every
+* op-amp input sits on VCMI in power-down.
 xdeva0   a0e_n c0_n c1_n on_v vdd vss            sg13g2_nand3_1
 xdevb0   b0e_n c0   c1_n on_v vdd vss            sg13g2_nand3_1
 xdeva1   a1e_n c0   c1   on_v vdd vss            sg13g2_nand3_1
 xdevb1   b1e_n c0_n c1   on_v vdd vss            sg13g2_nand3_1
-xlva0    a0e a0e_n vdd vss                       sg13g2_inv_2   ; 40 fF in 0.3 ns
-xlvb0    b0e b0e_n vdd vss                       sg13g2_inv_2
-xlva1    a1e a1e_n vdd vss                       sg13g2_inv_2
-xlvb1    b1e b1e_n vdd vss                       sg13g2_inv_2
+xlva0    a0e a0e_n started vdd vss               sg13g2_nand2_2 ; 40 fF in 0.3 ns
+xlvb0    b0e b0e_n started vdd vss               sg13g2_nand2_2
+xlva1    a1e a1e_n started vdd vss               sg13g2_nand2_2
+xlvb1    b1e b1e_n started vdd vss               sg13g2_nand2_2
 
 * output lines and complements for the transmission gates
 xdeoa0   a0_n c0_n c1_n on_o vdd vss             sg13g2_nand3_1
@@ -121,6 +128,6 @@ xrstbb   rbb rb vdd vss                          sg13g2_inv_1
 * The delay lets the V3 branch of integrator2 finish its connection
 * before the decision.
 xsdly    p1 p1b p1_strobe vdd vss phase_rise rlen=385u cside=18.3u  ; 200 kOhm, 500 fF
-xckc     ckc p1 p1_strobe vdd vss                sg13g2_and2_1
+xckc     ckc p1 p1_strobe started vdd vss        sg13g2_and3_1
 
 .ends phase_gen

@@ -313,6 +313,13 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     assert edges.main(["edges.py", "nothing"]) == 2
 
 
+def hold_idle(time, columns):
+    """Power-down levels until just before enable at 5 ns."""
+    for name in edges.IDLE_HIGH:
+        columns[name] = np.where(time < 4.9 * NS, 1.2, columns[name])
+    columns["p1b"] = 1.2 - columns["p1"]
+
+
 def test_phases_figures(tmp_path):
     time = np.linspace(0, 820 * NS, 82001)
     starts = 200 * NS * np.arange(4)
@@ -335,6 +342,7 @@ def test_phases_figures(tmp_path):
         "b1b": 1.2 - lines[3], "a0e": early[0], "a1e": early[2], "b0e": early[1], "b1e": early[3],
         "ra": reset_a, "rb": reset_b, "calb": np.zeros_like(time),
         "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+    hold_idle(time, columns)
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     values = dict(edges.phases(str(path), cycles=3))
@@ -374,6 +382,7 @@ def test_phases_reset_overlap(tmp_path):
         "b1b": 1.2 - lines[3], "a0e": lines[0], "a1e": lines[2], "b0e": lines[1], "b1e": lines[3],
         "ra": reset_a, "rb": np.zeros_like(time), "calb": np.zeros_like(time),
         "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+    hold_idle(time, columns)
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     values = dict(edges.phases(str(path), cycles=3))
