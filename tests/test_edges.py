@@ -383,6 +383,8 @@ def test_phases_reset_overlap(tmp_path):
         "ra": reset_a, "rb": np.zeros_like(time), "calb": np.zeros_like(time),
         "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
     hold_idle(time, columns)
+    # bank B's reset never held in power-down
+    columns["rb"] = np.zeros_like(time)
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     values = dict(edges.phases(str(path), cycles=3))
