@@ -124,10 +124,11 @@ xrstb    rb busy_a_n calb vdd vss                sg13g2_nor2_1
 xrstab   rab ra vdd vss                          sg13g2_inv_1
 xrstbb   rbb rb vdd vss                          sg13g2_inv_1
 
-* comparator strobe, 70 ns into p1 and ended by p1
+* comparator strobe, 70 ns into p1 and ended by p1e
 * The delay lets the V3 branch of integrator2 finish its connection
-* before the decision.
+* before the decision. Ending with p1e returns the comparator's kick to
+* V3 while integrator3 still holds it in feedback.
 xsdly    p1 p1b p1_strobe vdd vss phase_rise rlen=385u cside=18.3u  ; 200 kOhm, 500 fF
-xckc     ckc p1 p1_strobe started vdd vss        sg13g2_and3_1
+xckc     ckc p1e p1_strobe started vdd vss       sg13g2_and3_1
 
 .ends phase_gen
