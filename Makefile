@@ -6,14 +6,16 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/naktone.toml
-BENCHES    := tone quiet startup stability offset idle integrators phases tgate
+BENCHES    := tone quiet startup stability offset idle integrators phases tgate bias_ok
+CORNERS    := typ slow_cold fast_hot
+JOBS       ?= $(shell nproc)
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 VVP        := build/rtl/offset_search.vvp
 GATES      := build/synth/search_gates.spice
 
-.PHONY: all netlists rtl synth typ corners layout response test clean
+.PHONY: all netlists rtl synth typ corners layout response test clean run-%
 
 all: netlists rtl synth
 
@@ -45,17 +47,19 @@ $(GATES): rtl/offset_search.sv synth/search.ys synth/gates_spice.py
 	python3 synth/gates_spice.py build/synth/search.json $@
 
 # ---------------------------------------------------------------- benches
+# Each bench is one signoff run on one core, and make runs them side by
+# side. Every run has its own folder, because signoff locks a folder.
 typ: all
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner typ || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -O -j$(JOBS) $(addprefix run-typ-,$(BENCHES))
 
 corners: all
-	@export NAKTONE_ALL_CORNERS=1; for corner in typ slow_cold fast_hot; do \
-	    for bench in $(BENCHES); do \
-	        signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-	    done; \
-	done
+	@NAKTONE_ALL_CORNERS=1 $(MAKE) --no-print-directory -O -j$(JOBS) \
+	    $(foreach corner,$(CORNERS),$(addprefix run-$(corner)-,$(BENCHES)))
+
+run-%:
+	@stem=$*; corner=$$(echo $$stem | sed -E 's/^(typ|slow_cold|fast_hot)-.*/\1/'); \
+	bench=$${stem#$$corner-}; \
+	signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/signoff/sim-$*
 
 layout:
 	@echo "make layout: the drawn integrator is not built yet (listed in signoff/pending)"; exit 1

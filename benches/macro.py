@@ -39,6 +39,22 @@ SEARCH_VIEW = "spice/search_cosim.spice"
 
 BANK_NODES = ["vap", "van", "vbp", "vbn", "oap", "oan", "obp", "obn"]
 
+# saved vectors and the names they are read back under
+SIGNALS = [
+    ("det", "v(det)"), ("ready", "v(ready)"), ("en", "v(en)"), ("clk", "v(clk)"),
+    ("supply", "i(vsup)"), ("v3p", "v(xdut.v3p)"), ("v3n", "v(xdut.v3n)"),
+    ("p1", "v(xdut.p1)"), ("p2", "v(xdut.p2)"),
+    ("a0", "v(xdut.a0)"), ("b0", "v(xdut.b0)"), ("a1", "v(xdut.a1)"), ("b1", "v(xdut.b1)"),
+    ("comp", "v(xdut.comp)"), ("cal", "v(xdut.cal)"),
+    ("t0", "v(xdut.t0)"), ("t1", "v(xdut.t1)"), ("t2", "v(xdut.t2)"), ("t3", "v(xdut.t3)"),
+    ("t4", "v(xdut.t4)"),
+    ("plate_p", "v(xdut.xfilter.xint3.xbank.oap)"), ("plate_n", "v(xdut.xfilter.xint3.xbank.oan)"),
+]
+SAVED = [vector for _, vector in SIGNALS]
+
+# worst threshold of the comparator's own window, against which V3 must win
+THRESHOLD_MAX_MV = 19.0
+
 
 def precharge_lines():
     """.ic lines that put +-0.3 V across every bank half before enable."""
@@ -98,9 +114,9 @@ def deck(kind, vdd, vin_pp, root):
         "set num_threads=1",
         "* The co-simulated logic would cut trtol to 1 for the whole deck.",
         "set xtrtol=7",
-        "save v(det) v(ready) v(en) v(clk) i(vsup) v(xdut.v3p) v(xdut.v3n)",
+        "save " + " ".join(SAVED),
         "tran %g %g" % (MAX_STEP, T_STOP),
-        "wrdata macro.txt v(det) v(ready) v(en) v(clk) i(vsup) v(xdut.v3p) v(xdut.v3n)",
+        "wrdata macro.txt " + " ".join(SAVED),
         ".endc",
         ".end",
     ]
@@ -115,39 +131,65 @@ def run(kind):
     ngspice.run(work, "macro", deck(kind, vdd, vin_pp, root))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print("cpu_s_per_us = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / (T_STOP * 1e6)))
-    t, det, ready, en, supply, v3 = load(work)
+    t, wave = load(work)
     if t[-1] < T_STOP * 0.999:
         sys.exit("macro.py: the transient stopped at %g s" % t[-1])
-    return t, det, ready, en, supply, v3, vdd, vin_pp
+    return t, wave, vdd, vin_pp
 
 
 def load(work):
-    """Time, DET, READY, EN, supply current and differential V3 of a run."""
-    data = np.loadtxt(os.path.join(work, "macro.txt"))
-    return data[:, 0], data[:, 1], data[:, 3], data[:, 5], -data[:, 9], data[:, 11] - data[:, 13]
+    """Saved waveforms of a run, by name, with the supply current positive."""
+    data = np.loadtxt(os.path.join(work, "macro.txt"), ndmin=2)
+    if data.shape[1] != 2 * len(SIGNALS):
+        raise detect.MeasureError("macro.txt holds %d columns, not %d" % (data.shape[1], 2 * len(SIGNALS)))
+    wave = {name: data[:, 2 * k + 1] for k, (name, _) in enumerate(SIGNALS)}
+    wave["supply"] = -wave["supply"]
+    wave["v3"] = wave["v3p"] - wave["v3n"]
+    return data[:, 0], wave
 
 
-def figures(kind, t, det, ready, en, supply, v3, vdd, vin_pp):
-    t_en = detect.first_rise(t, en, 0.5 * vdd)
+def figures(kind, t, wave, vdd, vin_pp):
+    level = 0.5 * vdd
+    t_en = detect.first_rise(t, wave["en"], level)
     start, stop = t_en + T_WINDOW[0], t_en + T_WINDOW[1]
-    trips = detect.trips_per_period(t, det, vdd, start, stop, CLOCK, 1 / F_TONE)
+
+    # the run's own logic: bank lines in order, search bits as decided
+    lines = {name: wave[name] for name in ("a0", "b0", "a1", "b1")}
+    print("bank_sequence_errors = %d" % detect.line_sequence_errors(
+        t, lines, wave["p2"], level, t_en + 5 * CLOCK, stop))
+    print("search_bit_errors = %d" % detect.search_errors(
+        t, wave["clk"], wave["cal"], wave["comp"], [wave["t%d" % bit] for bit in range(5)], level, t_en))
+
+    # DET changes on falling clock edges and is read half a clock later
+    read = detect.first_fall(t, wave["clk"], level, after=start) + 0.5 * CLOCK
+    trips = detect.trips_per_period(t, wave["det"], vdd, start, stop, CLOCK, 1 / F_TONE, read=read)
+    t_ready = detect.first_rise(t, wave["ready"], level, after=t_en)
     if kind == "quiet":
+        plate = wave["plate_p"] - wave["plate_n"]
+        print("precharge_mv = %.1f" % (detect.sample(t, plate, [t[0] + 1e-9])[0] * 1e3))
+        print("plate_at_enable_mv = %.2f" % (detect.sample(t, plate, [t_en])[0] * 1e3))
+        print("cal_done_us = %.3f" % ((t_ready - t_en) * 1e6))
         print("trips = %d" % trips.sum())
         return
     print("min_trips_per_period = %d" % trips.min())
-    t_ready = detect.first_rise(t, ready, 0.5 * vdd, after=t_en)
     print("cal_done_us = %.3f" % ((t_ready - t_en) * 1e6))
-    active = detect.mean(t, supply, start, stop)
+    active = detect.mean(t, wave["supply"], start, stop)
     print("i_active_ua = %.3f" % (active * 1e6))
 
     # one burst of this run in every 1/DUTY bursts, power-down in between
-    burst = detect.mean(t, supply, t_en, stop)
-    asleep = detect.mean(t, supply, 0.2e-6, t_en - 0.1e-6)
+    burst = detect.mean(t, wave["supply"], t_en, stop)
+    asleep = detect.mean(t, wave["supply"], 0.2e-6, t_en - 0.1e-6)
     print("i_duty_ua = %.4f" % ((DUTY * burst + (1 - DUTY) * asleep) * 1e6))
 
     # V3 is held through p1, so read it once per clock in the middle of p1
-    samples = detect.sample(t, v3, start + 0.3e-6 + np.arange(int(round((stop - start) / CLOCK))) * CLOCK)
-    print("gain_tran_db = %.3f" % detect.tone_gain_db(samples, CLOCK, F_TONE, vin_pp / 2))
+    times = read + 0.25e-6 + np.arange(int(round((stop - start) / CLOCK))) * CLOCK
+    samples = detect.sample(t, wave["v3"], times)
+    amplitude = detect.tone_amplitude(samples, CLOCK, F_TONE)
+    worst = amplitude * np.cos(np.pi / 4)
+    print("v3_amplitude_mv = %.2f" % (amplitude * 1e3))
+    print("v3_worst_mv = %.2f" % (worst * 1e3))
+    print("v3_worst_margin_mv = %.2f" % (worst * 1e3 - THRESHOLD_MAX_MV))
+    print("gain_tran_db = %.3f" % (20 * np.log10(amplitude / (vin_pp / 2))))
 
 
 def main():

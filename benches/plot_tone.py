@@ -22,8 +22,8 @@ from benches import macro  # noqa: E402
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
-    t, det, ready, _, _, v3 = macro.load(sys.argv[1])
-    t, v3 = t * 1e6, v3 * 1e3
+    t, wave = macro.load(sys.argv[1])
+    t, v3, ready, det = t * 1e6, wave["v3"] * 1e3, wave["ready"], wave["det"]
 
     figure, (start, window) = plt.subplots(2, 1, figsize=(7, 4.6), dpi=90)
     figure.suptitle("Tone bench, 100 mVpp at 250 kHz, typ: " + sys.argv[2], fontsize=9)
