@@ -15,7 +15,7 @@ NETLISTS   := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 VVP        := build/rtl/offset_search.vvp
 GATES      := build/synth/search_gates.spice
 
-.PHONY: all netlists rtl synth typ corners layout response test clean run-%
+.PHONY: all netlists rtl synth typ corners crossings layout response test clean run-% cross-%
 
 all: netlists rtl synth
 
@@ -60,6 +60,24 @@ run-%:
 	@stem=$*; corner=$$(echo $$stem | sed -E 's/^(typ|slow_cold|fast_hot)-.*/\1/'); \
 	bench=$${stem#$$corner-}; \
 	signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/signoff/sim-$*
+
+# Each block's shortest bench once at the crossings that the corners leave
+# out: fast and hot at 1.08 V, slow and hot at 1.08 V, and passives against
+# transistors from the crossings configuration. Not part of CI.
+CROSS_BENCHES := startup bias_ok stability tgate phases offset bankreturn
+CROSS_CONFIG  := crossings/naktone_crossings.toml
+CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_cold_bcs+kit fast_hot_wcs+kit
+
+crossings: all
+	@$(MAKE) --no-print-directory -O -j$(JOBS) -k \
+	    $(foreach cross,$(CROSSINGS),$(addprefix cross-$(cross)+,$(CROSS_BENCHES)))
+
+# cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter
+cross-%:
+	@stem='$*'; corner=$${stem%%+*}; rest=$${stem#*+}; at=$${rest%%+*}; bench=$${rest#*+}; \
+	[ "$$at" = kit ] && set -- || set -- --at "$${at/\~/=}"; \
+	signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples 0 "$$@" \
+	    --out build/signoff/cross-$$corner-$${at/\~/-}-$$bench
 
 layout:
 	@echo "make layout: the drawn integrator is not built yet (listed in signoff/pending)"; exit 1

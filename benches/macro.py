@@ -197,13 +197,13 @@ def main():
         sys.exit(__doc__)
     kind = sys.argv[1]
 
-    # One whole-macro run takes about an hour of CPU time, so a sign-off run
+    # One whole-macro run takes about 95 CPU minutes, so a sign-off run
     # simulates the macro at typ only. make corners sets NAKTONE_ALL_CORNERS.
     corner = ngspice.environment("SIGNOFF_CORNER")
     if corner != "typ" and not os.environ.get("NAKTONE_ALL_CORNERS"):
-        sys.exit("macro.py: whole-macro %s run not simulated at %s: it takes about an "
-                 "hour of CPU time, so sign-off runs it at typ only (make corners runs "
-                 "every corner)" % (kind, corner))
+        sys.exit("macro.py: whole-macro %s run not simulated at %s: it takes about 95 CPU "
+                 "minutes, so sign-off runs it at typ only (make corners runs every corner)"
+                 % (kind, corner))
     try:
         figures(kind, *run(kind))
     except (detect.MeasureError, ngspice.SimulationError) as error:

@@ -76,24 +76,35 @@ CMFB holds the outputs at VOCM.
 
 The first bank-line counter was a two-bit Gray counter whose flip-flops
 took their next state through multiplexers from each other, all clocked by
-one edge. In the simulator each flop's input changed about 0.1 ns after the
-clock, and with time steps above 0.5 ns the bank lines skipped states or
-vanished for whole clocks (phases bench with a 1 ns and a 2 ns step limit).
-A run with a 0.5 ns limit and reltol of 1e-4 gave the right sequence. Fix in
-the benches: breakpoints every 1 ns for 50 ns after each clock edge, which
-gave the right sequence in a 12 us run at typ. The counter itself keeps its
-structure for now, and the margin of its hold path is still to be shown.
+one edge. With time steps above 0.5 ns the bank lines skipped states or
+vanished for whole clocks (phases bench with a 1 ns and a 2 ns step limit),
+and the first cut covered this with breakpoints every 1 ns for 50 ns after
+each clock edge. Cause: not the counter alone. ngspice's charge tolerance
+of 10 fC is larger than the charge on a standard cell's internal node, so
+its step control never sees a flip-flop switch. A lone sg13g2_dfrbp_1
+toggle flop clocked 12 ns after a source edge toggled twice per clock with
+gear integration, also at trtol 1 and reltol 1e-4, and once at the right
+time with a 20 ps fixed step. Fix: every run sets chgtol to 1e-17 (0.01
+fC), with which the same flop toggles once at the time of the fixed-step
+run, and the counter became a Johnson counter whose flops take each
+other's outputs directly, stepped as the output-side lines switch off. The
+breakpoint source is removed from every deck.
 
 9. Whole-macro run time
 -----------------------
 
 With the step held to 0.5 ns everywhere, one whole-macro run took about 22
-CPU seconds per simulated microsecond at typ (a 30 us run), so a 262 us run
-would take over an hour and a half. Cause: about 760 PSP transistors at about
-11 ms per time point, and 2,400 points per microsecond. The breakpoint
-windows of failure 8 cut the points to about 850 per microsecond, which gives
-12 to 15 CPU seconds per microsecond. This misses the plan's 10 CPU minutes
-a run, and sign-off therefore simulates the whole macro at typ only.
+CPU seconds per simulated microsecond at typ (a 30 us run). The breakpoint
+windows of failure 8 cut this to 12 to 15 CPU seconds per microsecond. With
+the race-free phase generator and the 0.01 fC charge tolerance a 16 us
+slice takes 22 CPU seconds per microsecond at typ and 24 at slow_cold,
+about 1,100 time points per microsecond at 4.8 Newton iterations each
+(scratch runs of the tone deck with rusage). Cause: every switching event
+in the phase generator and the switched-capacitor network costs 50 to 200
+time points once the cells' nodes are resolved, and there are about ten
+such events per clock, most of them delay stages and the line decode. The
+plan's 2.3 CPU seconds per microsecond is missed by a factor of about
+ten, so sign-off still simulates the macro at typ only (pending).
 
 10. Comparator latch offset at slow_cold
 ----------------------------------------
@@ -128,28 +139,45 @@ that uncertainty.
 Whole-macro and integrator runs at typ stopped with a time step too small
 after 20 to 95 us, each about 19 ns after a falling clock edge, where p2
 rises. Runs at trtol 1 (which the co-simulated logic forces on the
-whole-macro deck) went on. An early version of the breakpoints also placed
-corners within rounding of the clock source's own corners. Fix: trtol of 1
-in the integrator bench and no override in the whole-macro deck, and
-breakpoints half a step off the clock edges.
+whole-macro deck) went on. Cause: the same blind step control as in
+failure 8, which let the bank lines and the phases resolve wrongly. Fix:
+the 0.01 fC charge tolerance. The whole-macro deck sets xtrtol back to the
+default of 7, and no deck carries breakpoints.
 
 14. Operating point at slow_cold
 --------------------------------
 
-The whole-macro deck and the integrator bench fail their transient
-operating point at slow_cold (ss, 1.08 V, -40 C), with every node not a
-number, also with rshunt set. The block benches of the bias, op-amp,
-comparator and phase generator run at that corner. The cause is not found,
-so every whole-macro and integrator row is pending at slow_cold.
+The whole-macro deck and the integrator bench failed their operating
+point at slow_cold (ss, 1.08 V, -40 C), with every node not a number.
+Cause: in power-down every branch capacitor plate, every bank plate and
+the op-amps' inputs and outputs hung on switches and devices that were all
+off, so at -40 C they had no DC path. Tying the branch plates to VCMI in a
+scratch run made the operating point converge, tying the bank plates alone
+did not. The OSDI transistor models take no gmin, so the nodes inside off
+stacks of the standard cells have none either. Fix: before the first gated
+clock the phase generator holds p1, p1e and every virtual-ground line high
+with both banks reset to VCMI and VOCM, so each plate and each op-amp input
+sits on a reference or a driven node, and the op-amp pulls its outputs low
+in power-down. Every run adds 1 Tohm from each node to ground (1 pA per
+volt) for the stack nodes inside the cells. The whole-macro deck now starts
+at slow_cold.
 
 15. Integrator figures at fast_hot and the loop decay
 -----------------------------------------------------
 
-At fast_hot the integrators bench reads a bank-equation error of 98% and a
-settling error of 0.26%, and the INT2 and INT3 ring decays with 74.1 us at
-typ and 79.9 us at fast_hot, against 66.0 us from the equations. The cause
-is not found yet. The ring still decays, so the loop poles stay inside the
-unit circle. The rows stay pending until the cause is found and fixed.
+At fast_hot the integrators bench read a bank-equation error of 98% and a
+settling error of 0.26%, and the INT2 and INT3 ring decayed with 74.1 us at
+typ and 79.9 us at fast_hot, against 66.0 us from the equations. Cause:
+every bank line fell at once, so the output-side transmission gates opened
+while the virtual-ground nMOS of the released bank was still closed, and
+their output-dependent charge went into the bank (+0.85% of y) and onto
+the virtual grounds (7.0 mV per 200 mV held), from where it passed into the
+next bank (bank-return bench at typ: integrator2 returned 1.0044 and
+integrator3 0.9561 against 1.000 and 0.9412). Fix: the virtual-ground
+switches have their own early lines, which fall 2.8 to 5.1 ns before the
+output-side lines at every corner. A scratch run with early lines at typ
+gave 0.99975 and 0.94096. The bank-equation figure, which could not see
+the return, is replaced by the bank-return bench.
 
 16. Tone phase of the tone bench
 --------------------------------
@@ -161,3 +189,59 @@ period. In the transistor run at typ the held samples sit near 65 and
 phase at the centre differs from the ideal ladder's. The detection still
 holds (two trips per period), and the fix, a phase taken from the
 transistor filter's own run, is still to be made.
+
+17. Trapezoidal integration stepped the counter on both edges
+---------------------------------------------------------------
+
+With the 0.01 fC charge tolerance and ngspice's default trapezoidal
+integration, the Johnson counter set and cleared within one clock at typ
+and skipped a bank at fast_hot (phases bench, found in the review of the
+changed phase generator). Fix: gear integration for every run, set once
+with the charge tolerance in the sign-off configuration.
+
+18. Delay-stage reset and the slow_cold operating point
+--------------------------------------------------------
+
+Adding a reset pMOS to each one-sided delay stage made the phase
+generator's own operating point fail at slow_cold, while the first cut
+without it had converged. A longer reset device converged in one run and
+failed in the next, so the device was not the cause. Cause: the nodes
+without a DC path of failure 14. Fix: as for failure 14.
+
+19. VOCM from a difference of thresholds
+----------------------------------------
+
+A VOCM taken from a pMOS against an nMOS gate-source voltage spread by
++-6.6% over the corners in a scratch sweep, because the two thresholds
+shift by different amounts (39 and 48 mV between tt and ss or ff). Fix:
+VOCM from the emitter-base voltage of a pnpMPA plus the bias core's PTAT
+current.
+
+20. Bias core in moderate inversion
+-----------------------------------
+
+The first bias core ran in moderate inversion, so I*R1 followed 1/R (-8.6%
+at wcs rppd) and would have carried the resistor corner into VOCM. A
+weak-inversion core then moved I*R1 by 9 to 10% between 1.08 and 1.32 V at
+85 C through the drain voltage of M2. Fix: weak-inversion core with nMOS
+cascodes MC1 and MC2, which cut the supply change to 1.5 to 2%.
+
+21. Start-up kick held at slow_cold
+-----------------------------------
+
+At slow_cold nbias sits at 0.31 V, where the 2/0.5 um M10 could not hold
+the kick node low against M9, so the kick stayed at 0.40 V and VOCM sat at
+0.680 V. The startup bench did not catch it. Fix: M10 is one core unit,
+and the kick node is 2 to 5 mV at every corner.
+
+22. Bias current in power-down
+------------------------------
+
+The weak-inversion mirrors drew 24 nA in power-down at typ. Fix: drain
+switches MS13 to MS15 and the clamp M31, which give 4.0 nA.
+
+23. VOCM mismatch
+-----------------
+
+VOCM carried a sigma of 6.9 to 9.1 mV over 100 mismatch samples. Fix:
+device lengths of 4 um, which give 3.7 to 4.0 mV.
