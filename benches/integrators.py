@@ -61,6 +61,8 @@ xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 .control
 set num_threads=1
+* time steps below 1 fs must stay apart in the written data
+set numdgt=12
 save v(outp) v(outn) v(xint.vgp) v(xint.vgn) v(vcmi) v(p2) v(en)
 tran 20n {t_stop}
 wrdata bank.txt v(outp)-v(outn) (v(xint.vgp)+v(xint.vgn))/2-v(vcmi) v(p2) v(en)
@@ -80,6 +82,8 @@ xld1   i2p i2n vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 .ic v(xint3.xbank.oap)=0.45 v(xint3.xbank.oan)=0.15
 .control
 set num_threads=1
+* time steps below 1 fs must stay apart in the written data
+set numdgt=12
 save v(v3p) v(v3n) v(en)
 tran 20n {t_stop}
 wrdata loop.txt v(v3p)-v(v3n) v(en)

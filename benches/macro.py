@@ -112,6 +112,7 @@ def deck(kind, vdd, vin_pp, root):
         "",
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         "* The co-simulated logic would cut trtol to 1 for the whole deck.",
         "set xtrtol=7",
         "save " + " ".join(SAVED),

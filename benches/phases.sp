@@ -53,6 +53,8 @@ Cgclk      gclk 0 20f
 .options method=gear
 .control
 set num_threads=1
+* time steps below 1 fs must stay apart in the written data
+set numdgt=12
 save v(vdd) v(en) v(gclk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(a0) v(a0b) v(a1) v(a1b) v(b0) v(b0b) v(b1) v(b1b) v(a0e) v(a1e) v(b0e) v(b1e) v(ra) v(rb) v(calb) v(ckc) i(vdut)
 tran 20n 7u
 rusage all

@@ -183,6 +183,8 @@ bic 0 cmx i={cm_amp}
 .save v(xp) v(xn) v(vgp) v(vgn) v(cmx) v(cmy) i(vmp) i(vmn) i(vmc) i(vdd) v(outp) v(outn) v(vocm) v(vcmi)
 .control
 set num_threads=1
+* time steps below 1 fs must stay apart in the written data
+set numdgt=12
 tran 0.1n {stop} 0 {step}
 set wr_singlescale
 set wr_vecnames

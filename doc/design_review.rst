@@ -137,3 +137,205 @@ The findings are listed in the table below.
        DET once per clock, in the middle of the clock.
      - A unit test of the trip counter feeds a DET that is high on every
        clock and expects four trips per tone period.
+
+2. Review of the first cut
+==========================
+
+The first cut of the whole macro at typ was reviewed by reading its
+netlists, benches and the tone waveform, with operating-point runs of the
+bias and op-amp, a numerical model of the integrator equations and profiled
+slices of the whole-macro deck. Its findings and the runs that cover them
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - LR-1
+     - bias_ok rests near its threshold at slow_cold, so it stays low in
+       about 40% of dies and READY never rises.
+     - serious
+     - Ratio detector: the pull-up sources 2I against a pull-down of about
+       I/2, 4.6 to 4.9 times stronger at the operating point.
+     - bias_ok bench, own row bias_ok_level over 100 mismatch samples.
+       Result: bias_ok at VDD in 100 of 100 samples at typ, slow_cold and
+       fast_hot (signoff sim, bias_ok bench, 100 samples at each corner).
+   * - LR-2
+     - The bank reset opens the op-amps' differential loop, and an op-amp
+       offset leaves up to 170 mV on the banks at slow_cold.
+     - serious
+     - Each bank is reset to VCMI and VOCM only while the other bank holds
+       the op-amp in feedback (lines ra and rb from the phase generator).
+     - RESULT_LR2
+   * - LR-3
+     - The transistors' centre gain is 7.8 dB against 6.0 dB from the
+       equations.
+     - serious
+     - Early lines open the virtual-ground switches 2.8 to 5.1 ns before the
+       output-side gates at every corner.
+     - RESULT_LR3
+   * - LR-4
+     - The trim step follows the StrongARM pair's I/gm, so no typical LSB
+       fits 1.1 to 1.9 mV at every corner.
+     - serious
+     - RESULT_LR4_FIX
+     - RESULT_LR4
+   * - LR-5
+     - VOCM is VDD/2, not 0.6 V, and moves INT1's virtual ground by 34 mV at
+       the supply limits.
+     - serious
+     - VOCM from the emitter-base voltage of a pnpMPA plus the core's PTAT
+       current, 0.589 to 0.609 V at ten operating points from 1.08 to
+       1.32 V and -40 to 85 C.
+     - Own row vocm_level (0.57 to 0.63 V, 100 samples). Result: 0.583 to
+       0.618 V over 100 samples at each corner (bias_ok bench).
+   * - LR-6
+     - VCMI is too low at the hot 1.08 V crossings, and the op-amp gain
+       falls to 57 to 59 dB.
+     - minor
+     - VCMI is a tap on the VOCM reference (0.343 to 0.356 V).
+     - Scratch operating-point and AC runs with the bias cell: 63.9 dB at
+       ss, 1.08 V, 85 C and 63.4 dB at ff, 1.08 V, 85 C, with the input
+       pair 160 to 175 mV above saturation. The tail sits at its
+       saturation knee at both crossings, which is open.
+   * - LR-7
+     - The quiet bench passes a macro that never calibrates.
+     - serious
+     - The quiet bench fails when READY never rises and prints
+       cal_done_us and the bank pre-charge.
+     - RESULT_LR7
+   * - LR-8
+     - The startup bench passes a bias that never starts.
+     - serious
+     - The final current must be within 10% of the enabled value and
+       bias_ok above 0.8 VDD in every case.
+     - Unit tests with a dead bias, a bias that does not restart and
+       bias_ok at 0.75 VDD fail as they must. Startup bench: 0.68 us at
+       typ, 0.78 us at slow_cold and 0.76 us at fast_hot.
+   * - LR-9
+     - Phase margin was measured with an ideal bias.
+     - serious
+     - The stability bench instantiates the bias cell.
+     - Stability bench: at least 81.0 deg differential and 73.8 deg
+       common-mode at the three corners, 79.1 and 72.2 deg at fast_hot with
+       1.08 V and 80.6 and 69.9 deg at slow_cold with 85 C.
+   * - LR-10
+     - The tone bench is not at the worst sampling phase.
+     - minor
+     - The tone bench prints v3_amplitude_mv, v3_worst_mv (amplitude times
+       cos 45 deg) and v3_worst_margin_mv over the 19 mV top of the
+       threshold window, so the tone's phase no longer matters.
+     - RESULT_LR10
+   * - LR-11
+     - DET is read less than 1 ns before its edge.
+     - minor
+     - DET is read half a clock after the falling clock edge on which it
+       changes.
+     - Unit tests of the reading phase. The tone and quiet runs at typ use
+       it.
+   * - LR-12
+     - The residual offset is not gated at slow_cold and fast_hot, and
+       samples stopped with a time step too small.
+     - serious
+     - Own row residual_corners over 20 samples at every corner. The step
+       failures came from trim capacitors left floating on pMOS-only
+       switches and from latch nodes the step control could not see.
+     - RESULT_LR12
+   * - LR-13
+     - The bank-equation figure cannot see the -z^-2 return.
+     - minor
+     - Replaced by the bank-return bench.
+     - RESULT_LR13
+   * - LR-14
+     - The whole-macro run costs an hour of CPU and hides a counter race
+       behind breakpoints.
+     - serious
+     - Race-free phase generator (Johnson counter stepped as the lines go
+       off), no breakpoint source, and a charge tolerance of 0.01 fC so
+       that the step control sees the standard cells. Power-down holds
+       every plate and op-amp node on a reference, so the slow_cold
+       operating point converges.
+     - Own row macro_cpu (tone.cpu_s_per_us, at most 2.3). Result: missed.
+       16 us slices take 22 CPU s/us at typ, 24 at slow_cold and 21 at
+       fast_hot (scratch runs of the tone deck with rusage). Pending.
+   * - minor
+     - Strobe inside the V3 droop, M9 beyond the model's length, wrong
+       size comments, .ci/run with HOME unset and without matplotlib.
+     - minor
+     - Strobe 60 to 90 ns into p1 (phases bench at the three corners), M9
+       as four 10 um devices in series, comments corrected in the bias,
+       HOME set by .ci/run when unset or empty, matplotlib installed.
+     - Phases bench: ckc_delay_ns 74 at typ, 90 at slow_cold, 61 at
+       fast_hot.
+
+3. Review of the changed design
+===============================
+
+The race-free phase generator, the idle-bank reset and the new trim scheme
+were reviewed by a reviewer who had no part in them and was given the
+specification and the three changed designs only. The reviewer ran the
+phase generator alone at the corners and the hot 1.08 V crossings and
+recomputed the trim figures. The phase generator's first cut had been
+built and measured on its own bench before the review. Its findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - RV-1
+     - With the 0.01 fC charge tolerance and trapezoidal integration the
+       Johnson counter steps on both edges and skips a bank.
+     - serious
+     - Gear integration in the sign-off configuration for every run.
+       Every bench that carries the phase generator fails on a wrong line
+       sequence.
+     - Phases bench at the three corners: 0 line-state errors. The tone
+       and quiet runs print bank_sequence_errors and search_bit_errors.
+   * - RV-2
+     - The whole-macro run costs far more than CI's aim.
+     - serious
+     - None found in this cut. The run time is recorded and pending.
+     - Own row macro_cpu, pending (LR-14).
+   * - RV-3
+     - Without the old reset the op-amp inputs and outputs float in
+       power-down.
+     - serious
+     - In power-down every virtual-ground line is on with both banks
+       reset, and the op-amp pulls its outputs low.
+     - The whole-macro deck's operating point converges at slow_cold
+       (16 us slice).
+   * - RV-4
+     - The phase generator alone fails its operating point at slow_cold.
+     - serious
+     - Nodes without a DC path (design failures 14 and 18): 1 Tohm from
+       every node to ground for the stack nodes inside the cells.
+     - Phases bench at slow_cold runs: gap 20.7 ns, 0 line-state errors.
+   * - RV-5
+     - At the first clock bank A's output reset and its output line
+       overlap by 27 ps at fast_hot.
+     - minor
+     - The lines start one buffer after the resets drop.
+     - Phases bench: reset_overlap_ns is 0 at the three corners, from
+       enable on.
+   * - RV-6
+     - The strobe falls within 0.2 ns of integrator3's bank release.
+     - minor
+     - The strobe ends with p1e, 2.7 to 4.8 ns before p1.
+     - Phases bench: ckc_lead_ns 2.7 at fast_hot, 3.3 at typ.
+   * - RV-7
+     - The DAC reset pMOS of the new trim is driven with the wrong
+       polarity.
+     - minor
+     - RESULT_RV7_FIX
+     - RESULT_RV7
