@@ -238,11 +238,86 @@ def test_startup_slow_ramp_counts_from_ramp_end(tmp_path):
     assert settle[0] == pytest.approx(4.5, abs=0.02)
 
 
+def test_startup_enabled_current(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[2] = np.where(time < 20e-6, 4.8e-6, waves[2] * 0.95)
+    waves[0] = waves[0] * 0.95
+    waves[1] = waves[1] * 1.05
+    path = tmp_path / "startup.txt"
+    write_wrdata(path, time, waves)
+    values = dict(edges.startup(str(path)))
+    assert values["ib_enabled_ua"] == pytest.approx(4.8, rel=0.001)
+
+
+def run_startup(tmp_path, waves):
+    time = np.linspace(0, 130e-6, 13001)
+    path = tmp_path / "startup.txt"
+    write_wrdata(path, time, waves)
+    return edges.startup(str(path))
+
+
+def test_startup_dead_bias_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    for index in (0, 1, 2):
+        waves[index] = np.full_like(time, 2e-12)
+    for index in (6, 7, 8):
+        waves[index] = np.zeros_like(time)
+    with pytest.raises(MeasureError, match="enabled bias current"):
+        run_startup(tmp_path, waves)
+
+
+def test_startup_one_dead_case_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    for index in (0, 1):
+        waves = startup_waves(time)
+        waves[index] = np.full_like(time, 2e-12)
+        with pytest.raises(MeasureError, match="final current"):
+            run_startup(tmp_path, waves)
+
+
+def test_startup_no_restart_after_toggle_fails(tmp_path):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[2] = np.where(time < 20e-6, 5e-6, 2e-12)
+    with pytest.raises(MeasureError, match="final current of toggle"):
+        run_startup(tmp_path, waves)
+
+
+@pytest.mark.parametrize("factor, fails", [(0.88, True), (0.92, False), (1.08, False), (1.12, True)])
+def test_startup_final_current_window(tmp_path, factor, fails):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[1] = waves[1] * factor
+    if fails:
+        with pytest.raises(MeasureError, match="final current of ramp100"):
+            run_startup(tmp_path, waves)
+    else:
+        run_startup(tmp_path, waves)
+
+
+@pytest.mark.parametrize("index", [6, 7, 8])
+def test_startup_bias_ok_below_level_fails(tmp_path, index):
+    time = np.linspace(0, 130e-6, 13001)
+    waves = startup_waves(time)
+    waves[index] = waves[index] * 0.75
+    with pytest.raises(MeasureError, match="bias_ok"):
+        run_startup(tmp_path, waves)
+
+
 def test_main_fails_without_data(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert edges.main(["edges.py", "startup"]) == 1
     assert edges.main(["edges.py", "phases"]) == 1
     assert edges.main(["edges.py", "nothing"]) == 2
+
+
+def hold_idle(time, columns):
+    """Power-down levels until just before enable at 5 ns."""
+    for name in edges.IDLE_HIGH:
+        columns[name] = np.where(time < 4.9 * NS, 1.2, columns[name])
+    columns["p1b"] = 1.2 - columns["p1"]
 
 
 def test_phases_figures(tmp_path):
@@ -255,12 +330,19 @@ def test_phases_figures(tmp_path):
     p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
     p1e, p2e = train(20 * NS, 108 * NS), train(122 * NS, 202 * NS)
     lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
+    early = [pulses(time, [118 * NS + 200 * NS * k, 311 * NS + 200 * NS * k]) for k in range(4)]
+    # bank A is reset while a bank B line is on, and both are held before enable
+    reset_a = np.maximum(np.maximum(lines[1], lines[3]), 1.2 - pulses(time, [5 * NS]))
+    reset_b = np.maximum(np.maximum(lines[0], lines[2]), 1.2 - pulses(time, [5 * NS]))
     columns = {
         "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
         "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
         "p1e": p1e, "p2e": p2e, "a0": lines[0], "a0b": 1.2 - lines[0], "a1": lines[2],
         "a1b": 1.2 - lines[2], "b0": lines[1], "b0b": 1.2 - lines[1], "b1": lines[3],
-        "b1b": 1.2 - lines[3], "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+        "b1b": 1.2 - lines[3], "a0e": early[0], "a1e": early[2], "b0e": early[1], "b1e": early[3],
+        "ra": reset_a, "rb": reset_b, "calb": np.zeros_like(time),
+        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+    hold_idle(time, columns)
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     values = dict(edges.phases(str(path), cycles=3))
@@ -271,9 +353,40 @@ def test_phases_figures(tmp_path):
     assert values["bank_lead_ns"] == pytest.approx(4, abs=0.02)
     assert values["bank_edges_in_phase"] == 0
     assert values["bank_state_errors"] == 0
+    assert values["vg_lead_ns"] == pytest.approx(2, abs=0.02)
+    assert values["reset_overlap_ns"] == 0
     assert values["ckc_delay_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["ckc_lead_ns"] == pytest.approx(1.9, abs=0.02)
     assert values["i_phase_ua"] == pytest.approx(5, rel=0.001)
     assert values["i_idle_na"] == pytest.approx(5000, rel=0.001)
     assert values["min_pulse_ns"] == pytest.approx(83, abs=0.02)
     assert values["idle_state_errors"] == 0
+
+
+def test_phases_reset_overlap(tmp_path):
+    time = np.linspace(0, 820 * NS, 82001)
+    starts = 200 * NS * np.arange(4)
+
+    def train(rise, fall):
+        return pulses(time, sorted([at + rise for at in starts] + [at + fall for at in starts]))
+
+    p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
+    lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
+    # bank A's reset stays on 3 ns into its own line a0
+    reset_a = np.maximum(pulses(time, [0, 121 * NS]), lines[1])
+    columns = {
+        "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
+        "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
+        "p1e": p1, "p2e": p2, "a0": lines[0], "a0b": 1.2 - lines[0], "a1": lines[2],
+        "a1b": 1.2 - lines[2], "b0": lines[1], "b0b": 1.2 - lines[1], "b1": lines[3],
+        "b1b": 1.2 - lines[3], "a0e": lines[0], "a1e": lines[2], "b0e": lines[1], "b1e": lines[3],
+        "ra": reset_a, "rb": np.zeros_like(time), "calb": np.zeros_like(time),
+        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+    hold_idle(time, columns)
+    # bank B's reset never held in power-down
+    columns["rb"] = np.zeros_like(time)
+    path = tmp_path / "phases.txt"
+    write_wrdata(path, time, [columns[name] for name in edges.PHASES])
+    values = dict(edges.phases(str(path), cycles=3))
+    assert values["reset_overlap_ns"] == pytest.approx(3, abs=0.05)
+    assert values["idle_state_errors"] == 1
