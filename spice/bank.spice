@@ -41,15 +41,18 @@ xbc2 vbn b1e vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbc3 obp outn b1 b1b vdd vss tgate
 xbc4 obn outp b1 b1b vdd vss tgate
 
-* reset while cal is high
-* The virtual grounds go to VCMI and the outputs are shorted together, so the
-* op-amp's own CMFB holds them at VOCM. The bank lines keep cycling during
-* calibration, so both banks pass through and keep only common-mode charge.
-* Shorting the outputs to the VOCM line instead lets the op-amps pull that
-* high-impedance line down.
-xrs1 vgp cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrs2 vgn cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
-xrs3 outp outn cal calb vdd vss tgate
+* idle-bank reset
+* A bank is reset only while the other bank holds the op-amp in feedback, so
+* the differential loop never opens during cal and the op-amp offset is not
+* stored on the plates. In power-down both banks are reset and tie every plate.
+xra1 vap ra vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size, VCMI low enough for an nMOS
+xra2 van ra vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
+xra3 oap vocm ra rab vdd vss tgate                     ; 16 kOhm at slow_cold, 11 ns on the bank
+xra4 oan vocm ra rab vdd vss tgate                     ; same as xra3
+xrb1 vbp rb vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
+xrb2 vbn rb vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
+xrb3 obp vocm rb rbb vdd vss tgate                     ; 16 kOhm at slow_cold, 11 ns on the bank
+xrb4 obn vocm rb rbb vdd vss tgate                     ; same as xrb3
 
 * wire load estimate
 cwap vap vss 4f
