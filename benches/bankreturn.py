@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import detect, ngspice  # noqa: E402
+from benches import detect, edges, ngspice  # noqa: E402
 
 LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
           "spice/integrator2.spice", "spice/integrator3.spice"]
@@ -31,10 +31,11 @@ FLOOR = 5e-3              # smallest held sample that a ratio may divide by
 # ideal return of each integrator
 EXPECTED = {"int2": 1.0, "int3": 32 / 34}
 
-# Runs at the default trtol of 7 stopped with a time step too small at the
-# p2 edge, as in the integrators bench.
+# bank lines in their order of use
+LINES = ["a0", "b0", "a1", "b1"]
+EARLY = ["a0e", "b0e", "a1e", "b1e"]
+
 COMMON = """
-.options method=gear trtol=1
 vsup   vdd  0 {vdd}
 vbench vddb 0 {vdd}
 vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
@@ -45,7 +46,8 @@ vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
 xbcal  cal  cals vddb 0 sg13g2_buf_4
 xical  calb cals vddb 0 sg13g2_inv_4
 xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
-xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd 0 phase_gen
+xphase clk en calb gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
++      a0e a1e b0e b1e ra rab rb rbb ckc vdd 0 phase_gen
 * burst through 1 kOhm around vocm, steps in the middle of p2
 exp    zps  0 vocm 0 1
 vzp    zpd  zps pwl({burst})
@@ -59,7 +61,7 @@ vload  vgl  0 0.35
 
 INT2 = """
 xint2  zp zn zp zn outp outn ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator2
++      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb en vdd 0 integrator2
 * INT1 feedback and INT3 input branches, 4 units each
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
@@ -67,7 +69,7 @@ xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 
 INT3 = """
 xint3  zp zn outp outn ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator3
++      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb en vdd 0 integrator3
 * INT2 feedback branch, 2 units, and the comparator at trim code 0
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=2
 xcomp  outp outn vocm ckc cal 0 0 0 0 0 0 comp vdd 0 comparator
@@ -76,9 +78,9 @@ xcomp  outp outn vocm ckc cal 0 0 0 0 0 0 comp vdd 0 comparator
 CONTROL = """
 .control
 set num_threads=1
-save v(outp) v(outn) v(p2) {saves}
+save v(outp) v(outn) v(p1) v(p2) {lines} {saves}
 tran 5n {t_stop}
-wrdata {name}.txt v(outp)-v(outn) v(p2) {columns}
+wrdata {name}.txt v(outp)-v(outn) v(p1) v(p2) {lines} {columns}
 .endc
 .end
 """
@@ -100,6 +102,24 @@ def return_ratios(held, expected, floor=FLOOR):
     ratio = -held[2:] / held[:-2]
     error = np.abs(ratio - expected) / expected * 100
     return float(np.abs(ratio).mean()), float(error.max())
+
+
+def line_errors(t, waves, vdd):
+    """Phases without exactly one bank line on, or lines out of order.
+
+    waves maps p1, p2, the output lines and the early lines to their
+    waveforms. The first line after power-down must be a0.
+    """
+    missing = [name for name in ["p1", "p2"] + LINES + EARLY if name not in waves]
+    if missing:
+        raise detect.MeasureError("no waveform for %s" % " ".join(missing))
+    phases = {name: waves[name] for name in ("p1", "p2")}
+    try:
+        return sum(edges.bank_errors(t, {name: waves[name] for name in names}, phases,
+                                     0.5 * vdd, names)
+                   for names in (LINES, EARLY))
+    except edges.MeasureError as error:
+        raise detect.MeasureError(str(error)) from error
 
 
 def held_samples(t, y, p2, vdd, start, clocks):
@@ -134,9 +154,10 @@ def deck(name, body, vdd, saves=(), t_stop=None):
     text = (COMMON.format(vdd=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
                           t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12,
                           burst=burst(T_RELEASE + 0.75 * CLOCK))
-            + body + ngspice.clock_ticks(t_stop)
+            + body
             + CONTROL.format(name=name, t_stop=t_stop, saves=" ".join(saves),
-                             columns=" ".join(saves)))
+                             columns=" ".join(saves),
+                             lines=" ".join("v(%s)" % line for line in LINES + EARLY)))
     return "\n".join(head) + text, t_stop
 
 
@@ -155,8 +176,13 @@ def main():
     try:
         for name, body in (("int2", INT2), ("int3", INT3)):
             data = simulate(name, body, vdd)
-            held = held_samples(data[:, 0], data[:, 1], data[:, 3], vdd,
-                                measure_start(), CLOCKS)
+            t = data[:, 0]
+            waves = {signal: data[:, 2 * k + 3]
+                     for k, signal in enumerate(["p1", "p2"] + LINES + EARLY)}
+            wrong = line_errors(t, waves, vdd)
+            if wrong:
+                raise detect.MeasureError("%s: %d bank-line errors" % (name, wrong))
+            held = held_samples(t, data[:, 1], waves["p2"], vdd, measure_start(), CLOCKS)
             mean, worst = return_ratios(held, EXPECTED[name])
             print("%s_return = %.5f" % (name, mean))
             print("%s_return_worst_pct = %.3f" % (name, worst))

@@ -102,3 +102,56 @@ def test_samples_past_the_run_fail():
     p2 = np.where(np.mod(t, CLOCK) > 0.52e-6, VDD, 0.0)
     with pytest.raises(detect.MeasureError):
         bankreturn.held_samples(t, np.ones_like(t), p2, VDD, 4e-6, 10)
+
+
+# bank-line order
+def clocked_lines(order, clocks=9, step=1e-9):
+    """p1, p2 and one line per clock in the given order, early lines alike."""
+    t = np.arange(0, clocks * CLOCK, step)
+    phase = np.mod(t, CLOCK)
+    waves = {"p1": np.where((phase > 0.01e-6) & (phase < 0.48e-6), VDD, 0.0),
+             "p2": np.where((phase > 0.52e-6) & (phase < 0.98e-6), VDD, 0.0)}
+    for name in bankreturn.LINES + bankreturn.EARLY:
+        waves[name] = np.zeros_like(t)
+    for clock in range(clocks):
+        line = order[clock % len(order)]
+        on = (t > (clock + 0.49) * CLOCK) & (t < (clock + 1.485) * CLOCK)
+        waves[line][on] = VDD
+        waves[line + "e"][on & (t < (clock + 1.483) * CLOCK)] = VDD
+    return t, waves
+
+
+def test_lines_in_order_give_no_error():
+    t, waves = clocked_lines(["a0", "b0", "a1", "b1"])
+    assert bankreturn.line_errors(t, waves, VDD) == 0
+
+
+def test_repeated_bank_is_an_error():
+    t, waves = clocked_lines(["a0", "a0", "b0", "b1"])
+    assert bankreturn.line_errors(t, waves, VDD) > 0
+
+
+def test_order_starting_elsewhere_is_an_error():
+    t, waves = clocked_lines(["b0", "a1", "b1", "a0"])
+    assert bankreturn.line_errors(t, waves, VDD) > 0
+
+
+def test_line_held_into_the_next_phase_is_counted_once():
+    t, waves = clocked_lines(["a0", "b0", "a1", "b1"])
+    waves["a0"][(t > 1.4e-6) & (t < 1.8e-6)] = VDD
+    assert bankreturn.line_errors(t, waves, VDD) == 1
+
+
+def test_missing_line_fails():
+    t, waves = clocked_lines(["a0", "b0", "a1", "b1"])
+    del waves["b1e"]
+    with pytest.raises(detect.MeasureError):
+        bankreturn.line_errors(t, waves, VDD)
+
+
+def test_dead_lines_fail():
+    t, waves = clocked_lines(["a0", "b0", "a1", "b1"])
+    for name in bankreturn.LINES:
+        waves[name][:] = 0.0
+    with pytest.raises(detect.MeasureError):
+        bankreturn.line_errors(t, waves, VDD)
