@@ -7,7 +7,9 @@
 The banks are reset while cal is high and then charged by a short burst of
 a 250 kHz square wave. Once the inputs sit at VOCM again, every held sample
 must return as y[n] = -y[n-2] / (1 + d). Integrator3 carries its 2-unit
-termination (d = 2/32) and integrator2 none.
+termination (d = 2/32) and integrator2 none. A third run puts 2 mV in
+series with one op-amp input of integrator2 and reads what the reset leaves
+on the output while cal is still high.
 """
 
 import os
@@ -74,6 +76,27 @@ xint3  zp zn outp outn ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=2
 xcomp  outp outn vocm ckc cal 0 0 0 0 0 0 comp vdd 0 comparator
 """
+
+# Integrator2 opened up, with 2 mV in series with the op-amp's vgp input.
+# The reset must leave no more than this offset on the banks.
+OFFSET = """
+xamp   vgn vgp_amp outp outn ib2 vocm p1 p1b p2 p2b en vdd 0 ota
+vos    vgp_amp vgp dc {offset}
+xbank  vgp vgn outp outn vcmi vocm a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb
++      cal calb vdd 0 bank units=32
+xv1    vocm vocm vgp vgn vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=2
+xv3    vocm vocm vgp vgn vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=2
+cwvp   vgp  0 20f
+cwvn   vgn  0 20f
+cwop   outp 0 30f
+cwon   outn 0 30f
+* INT1 feedback and INT3 input branches, 4 units each
+xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
+xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
+"""
+OFFSET_MV = 2.0
+RESIDUE_AFTER = 3e-6       # after enable, cal still high
+RESIDUE_CLOCKS = 4
 
 CONTROL = """
 .control
@@ -144,15 +167,23 @@ def measure_start():
     return T_RELEASE + (BURST + 2) * CLOCK
 
 
+def residue_mv(t, y, p2, vdd):
+    """Largest held output while cal is high, from 3 us after enable."""
+    held = held_samples(t, y, p2, vdd, T_ENABLE + RESIDUE_AFTER, RESIDUE_CLOCKS)
+    return float(np.abs(held).max() * 1e3)
+
+
 def deck(name, body, vdd, saves=(), t_stop=None):
+    """Deck text and stop time. A run that stops early keeps cal high throughout."""
     root = os.getcwd()
+    release = T_RELEASE if t_stop is None else t_stop + CLOCK
     t_stop = t_stop or measure_start() + (CLOCKS + 2) * CLOCK
     head = ["bank return, %s" % name,
             ".include %s" % ngspice.environment("SIGNOFF_HEADER"),
             ".include %s" % ngspice.environment("SIGNOFF_NETLIST")]
     head += [".include %s" % os.path.join(root, level) for level in LEVELS]
     text = (COMMON.format(vdd=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
-                          t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12,
+                          t_release=release, t_release_edge=release + 100e-12,
                           burst=burst(T_RELEASE + 0.75 * CLOCK))
             + body
             + CONTROL.format(name=name, t_stop=t_stop, saves=" ".join(saves),
@@ -161,9 +192,9 @@ def deck(name, body, vdd, saves=(), t_stop=None):
     return "\n".join(head) + text, t_stop
 
 
-def simulate(name, body, vdd, saves=()):
+def simulate(name, body, vdd, saves=(), t_stop=None):
     work = ngspice.environment("SIGNOFF_DIR")
-    text, t_stop = deck(name, body, vdd, saves)
+    text, t_stop = deck(name, body, vdd, saves, t_stop)
     ngspice.run(work, name, text)
     data = np.loadtxt(os.path.join(work, name + ".txt"))
     if data.ndim != 2 or data[-1, 0] < t_stop * 0.999:
@@ -173,15 +204,21 @@ def simulate(name, body, vdd, saves=()):
 
 def main():
     vdd = float(ngspice.environment("SIGNOFF_VDD"))
+    runs = [("int2", INT2, None), ("int3", INT3, None),
+            ("offset", OFFSET.format(offset=OFFSET_MV * 1e-3),
+             T_ENABLE + RESIDUE_AFTER + (RESIDUE_CLOCKS + 2) * CLOCK)]
     try:
-        for name, body in (("int2", INT2), ("int3", INT3)):
-            data = simulate(name, body, vdd)
+        for name, body, t_stop in runs:
+            data = simulate(name, body, vdd, t_stop=t_stop)
             t = data[:, 0]
             waves = {signal: data[:, 2 * k + 3]
                      for k, signal in enumerate(["p1", "p2"] + LINES + EARLY)}
             wrong = line_errors(t, waves, vdd)
             if wrong:
                 raise detect.MeasureError("%s: %d bank-line errors" % (name, wrong))
+            if name == "offset":
+                print("reset_residue_mv = %.3f" % residue_mv(t, data[:, 1], waves["p2"], vdd))
+                continue
             held = held_samples(t, data[:, 1], waves["p2"], vdd, measure_start(), CLOCKS)
             mean, worst = return_ratios(held, EXPECTED[name])
             print("%s_return = %.5f" % (name, mean))

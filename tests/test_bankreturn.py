@@ -155,3 +155,30 @@ def test_dead_lines_fail():
         waves[name][:] = 0.0
     with pytest.raises(detect.MeasureError):
         bankreturn.line_errors(t, waves, VDD)
+
+
+# reset residue
+def held_steps(values, step=1e-9):
+    """p2 every clock and an output that takes the next value at each p2 rise."""
+    t = np.arange(0, 12 * CLOCK, step)
+    phase = np.mod(t, CLOCK)
+    p2 = np.where((phase > 0.52e-6) & (phase < 0.98e-6), VDD, 0.0)
+    clock = np.clip(np.floor((t - 0.52e-6) / CLOCK).astype(int), 0, len(values) - 1)
+    return t, np.asarray(values)[clock], p2
+
+
+def test_residue_reads_the_offset_in_millivolts():
+    t, y, p2 = held_steps([0.0] * 4 + [-2e-3] * 8)
+    assert bankreturn.residue_mv(t, y, p2, VDD) == pytest.approx(2.0, abs=1e-6)
+
+
+def test_residue_takes_the_largest_in_either_order():
+    for values in ([1e-3, 5e-3, 1e-3, 1e-3], [1e-3, 1e-3, 1e-3, -5e-3]):
+        t, y, p2 = held_steps([0.0] * 4 + values + [0.0] * 4)
+        assert bankreturn.residue_mv(t, y, p2, VDD) == pytest.approx(5.0, abs=1e-6)
+
+
+def test_residue_without_phases_fails():
+    t, y, p2 = held_steps([1e-3] * 12)
+    with pytest.raises(detect.MeasureError):
+        bankreturn.residue_mv(t, y, np.zeros_like(p2), VDD)
