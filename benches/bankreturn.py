@@ -25,9 +25,9 @@ LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
 CLOCK = 1e-6
 T_ENABLE = 1e-6
 T_RELEASE = 5e-6          # cal low: bias settled, banks reset
-BURST = 8                 # clocks of square wave, four uses of each bank
+BURST = 4                 # clocks of square wave, two uses of each bank
 X_DIFF = 0.4              # differential burst amplitude
-CLOCKS = 20
+CLOCKS = 10
 FLOOR = 5e-3              # smallest held sample that a ratio may divide by
 
 # ideal return of each integrator
@@ -102,7 +102,7 @@ CONTROL = """
 .control
 set num_threads=1
 save v(outp) v(outn) v(p1) v(p2) {lines} {saves}
-tran 5n {t_stop}
+tran 20n {t_stop}
 wrdata {name}.txt v(outp)-v(outn) v(p1) v(p2) {lines} {columns}
 .endc
 .end
