@@ -153,7 +153,7 @@ def main():
         bank_figures(simulate("bank", BANK_RUN, half=X_DIFF / 2, t_stop=T_RELEASE + 15e-6,
                               **times), vdd)
         loop_figures(simulate("loop", LOOP_RUN, t_stop=122e-6, vcmi=VCMI, vocm=VOCM,
-                              high=VOCM + 0.15, low=VOCM - 0.15,
+                              high=round(VOCM + 0.15, 3), low=round(VOCM - 0.15, 3),
                               **dict(times, cal_start=0)))
     except (detect.MeasureError, ngspice.SimulationError) as error:
         sys.exit("integrators.py: %s" % error)
