@@ -101,6 +101,7 @@ RESIDUE_CLOCKS = 4
 CONTROL = """
 .control
 set num_threads=1
+set numdgt=12
 save v(outp) v(outn) v(p1) v(p2) {lines} {saves}
 tran 20n {t_stop}
 wrdata {name}.txt v(outp)-v(outn) v(p1) v(p2) {lines} {columns}

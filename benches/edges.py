@@ -103,6 +103,22 @@ def early_leads(time, early, late, level):
     return np.array(leads)
 
 
+def rise_lags(time, late, early, level):
+    """Delay of each rise of late after the last rise of early, negative if early rises after."""
+    early_rises = crossings(time, early, level, "rise")
+    lags = []
+    for rise in crossings(time, late, level, "rise"):
+        before = early_rises[early_rises <= rise]
+        after = early_rises[early_rises > rise]
+        if len(before) and (not len(after) or rise - before[-1] <= after[0] - rise):
+            lags.append(rise - before[-1])
+        elif len(after):
+            lags.append(rise - after[0])
+    if not lags:
+        raise MeasureError("no rise of the late line")
+    return np.array(lags)
+
+
 def break_before_make(time, lines, level):
     """Smallest time from the fall of one line to the rise of another, negative on overlap."""
     rises = {name: crossings(time, signal, level, "rise") for name, signal in lines.items()}
@@ -324,6 +340,8 @@ def phases(path, cycles=4):
     # a line still on at the end of the record has no lead to give
     vg_leads = np.concatenate([early_leads(time, early[name], lines[name], level) for name in lines
                                if len(crossings(time, lines[name], level, "fall"))])
+    vg_lags = np.concatenate([rise_lags(time, early[name], lines[name], level) for name in lines
+                              if len(crossings(time, early[name], level, "rise"))])
     resets = {"a": wave["ra"], "b": wave["rb"]}
     overlap = max([overlap_out] + [overlap_time(time, resets[name[0]], signal, level)
                                    for name, signal in early.items()])
@@ -355,6 +373,7 @@ def phases(path, cycles=4):
             ("bank_state_errors", bank_errors(time, lines, gates, level, sequence)
              + bank_errors(time, early, gates, level, sequence)),
             ("vg_lead_ns", vg_leads.min() * 1e9),
+            ("vg_lag_ns", vg_lags.min() * 1e9),
             ("reset_overlap_ns", overlap * 1e9),
             ("ckc_delay_ns", min(strobe) * 1e9),
             ("ckc_lead_ns", strobe_end.min() * 1e9),

@@ -140,7 +140,7 @@ def bank_figures(data, vdd):
 
 def loop_figures(data):
     t, v3 = data[:, 0], data[:, 1]
-    times = 20e-6 + 0.3e-6 + np.arange(100) * CLOCK
+    times = 20e-6 + 0.3e-6 + np.arange(40) * CLOCK
     samples = detect.sample(t, v3, times)
     # two consecutive held samples carry the ring's amplitude at fs/4
     envelope = np.hypot(samples[0::2], samples[1::2])
@@ -156,7 +156,7 @@ def main():
     try:
         bank_figures(simulate("bank", BANK_RUN, half=X_DIFF / 2, t_stop=T_RELEASE + 15e-6,
                               **times), vdd)
-        loop_figures(simulate("loop", LOOP_RUN, t_stop=122e-6, vcmi=VCMI, vocm=VOCM,
+        loop_figures(simulate("loop", LOOP_RUN, t_stop=62e-6, vcmi=VCMI, vocm=VOCM,
                               high=round(VOCM + 0.15, 3), low=round(VOCM - 0.15, 3),
                               **dict(times, cal_start=0)))
     except (detect.MeasureError, ngspice.SimulationError) as error:

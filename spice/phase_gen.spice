@@ -51,19 +51,20 @@ xearly1  p1e p1_int vdd vss                      sg13g2_buf_2   ; 150 fF in 0.5 
 xearly2  p2e p2_int vdd vss                      sg13g2_buf_2
 
 * main phases, falling 3 ns after the early ones
-* p2 also rises 3 ns late, behind the bank lines that rise with p1_late.
+* p2 also rises 5 ns late, behind the bank lines that rise with p1_late.
 xlag1    p1_int p1_int_n p1_lag p1_lagb vdd vss phase_fall rlen=40u cside=11.5u  ; 21 kOhm, 200 fF
 xdrv1a   p1_lagc p1_lag vdd vss                  sg13g2_inv_2
 xdrv1    p1  p1_lagc vdd vss                     sg13g2_inv_4   ; 250 fF in 0.5 ns
 xdrv1b   p1b p1_lag  vdd vss                     sg13g2_inv_4
-xlag2    p2_int vdd p2_lag p2_lagb vdd vss phase_fall rlen=40u cside=11.5u
+xlag2    p2_int vdd p2_lag p2_lagb vdd vss phase_fall rlen=70u cside=11.5u  ; 5 ns
 xdrv2a   p2_lagc p2_lag vdd vss                  sg13g2_inv_2
 xdrv2    p2  p2_lagc vdd vss                     sg13g2_inv_4
 xdrv2b   p2b p2_lag  vdd vss                     sg13g2_inv_4
 
 * non-overlap gap after p1: bank lines change inside it
 * p1 falls: virtual-ground lines off. w1 falls: output lines off and the
-* counter steps. p1_late falls: every line on, and p2 rises 3 ns later.
+* counter steps. p1_late falls: output lines on, virtual-ground lines 2 ns
+* later, and p2 5 ns later.
 xgapw    p1 p1b w1 w1_n           vdd vss phase_fall rlen=40u cside=11.5u   ; 3 ns
 xgapl    w1 w1_n p1_late p1_lateb vdd vss phase_fall rlen=150u cside=11.5u  ; 10 ns
 
@@ -76,8 +77,14 @@ xwino    window_o w1 p1_late vdd vss             sg13g2_nor2b_1
 * The lines start one buffer after the resets drop, so no bank is reset
 * and connected at once when the first clock arrives.
 xstartd  started_nd started_n vdd vss            sg13g2_buf_1
-xonv     on_v window_v started_nd vdd vss        sg13g2_nor2_1
+xonv     on_v_req window_v started_nd vdd vss    sg13g2_nor2_1
 xono     on_o window_o started_nd vdd vss        sg13g2_nor2_1
+
+* A virtual-ground line closes 2 ns after its output-side line, so the
+* output plate's jump to the op-amp output passes no charge into the
+* virtual ground, and it still opens at once with p1.
+xonvn    on_v_req_n on_v_req vdd vss             sg13g2_inv_1
+xonvd    on_v_req on_v_req_n on_v vdd vss phase_rise rlen=20u cside=11.5u  ; 10 kOhm, 200 fF
 
 * bank state
 * A two-bit Johnson counter stepped as the output lines go off. Each flop

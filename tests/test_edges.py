@@ -390,3 +390,14 @@ def test_phases_reset_overlap(tmp_path):
     values = dict(edges.phases(str(path), cycles=3))
     assert values["reset_overlap_ns"] == pytest.approx(3, abs=0.05)
     assert values["idle_state_errors"] == 1
+
+
+def test_rise_lags_both_orders():
+    time = np.linspace(0, 100 * NS, 10001)
+    output = pulses(time, [10 * NS, 50 * NS])
+    late = pulses(time, [12 * NS, 48 * NS])
+    early = pulses(time, [7 * NS, 48 * NS])
+    assert edges.rise_lags(time, late, output, 0.6) == pytest.approx([2 * NS], abs=0.01 * NS)
+    assert edges.rise_lags(time, early, output, 0.6) == pytest.approx([-3 * NS], abs=0.01 * NS)
+    with pytest.raises(edges.MeasureError):
+        edges.rise_lags(time, np.zeros_like(time), output, 0.6)
