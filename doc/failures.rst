@@ -208,6 +208,9 @@ without it had converged. A longer reset device converged in one run and
 failed in the next, so the device was not the cause. Cause: the nodes
 without a DC path of failure 14. Fix: as for failure 14.
 
+The items 19 to 23 were met in a second bias cell, which reached every bias
+row at the three corners on its own benches but was withdrawn (item 24).
+
 19. VOCM from a difference of thresholds
 ----------------------------------------
 
@@ -245,3 +248,41 @@ switches MS13 to MS15 and the clamp M31, which give 4.0 nA.
 
 VOCM carried a sigma of 6.9 to 9.1 mV over 100 mismatch samples. Fix:
 device lengths of 4 um, which give 3.7 to 4.0 mV.
+
+24. Second bias cell stopped the whole-macro runs
+-------------------------------------------------
+
+The second bias cell (weak-inversion core, ratio detector for bias_ok,
+VOCM from a pnpMPA emitter-base voltage) met bias_ok in 100 of 100
+mismatch samples and held VOCM within 0.583 to 0.618 V at every corner on
+its own bench. In the whole macro at typ, two of three 262 us runs stopped
+with a time step too small at 53 and 58 us, each on a clock edge, with the
+simulator naming the pnpMPA (quiet and 30 mVpp tone benches). The bias
+alone ran 100 us with a 1 MHz breakpoint source at the same settings. The
+cause is not found. Fix for now: the first-cut bias is restored, so LR-1,
+LR-5 and LR-6 are open again. The second cell stays in the history of the
+sources.
+
+25. Bank return after a large output step
+-----------------------------------------
+
+With the early virtual-ground lines, the bank-return bench still read
+1.0033 for integrator2 and 0.9502 for integrator3 at typ (0.999 to 1.001
+and 0.9403 to 0.9421 allowed). The samples alternate: bank A, which the
+burst leaves after a 0.2 V output step, returns high, and bank B returns
+correctly, so the error is about 0.34% of the output step at
+reconnection. Closing the virtual-ground line 2 ns after the output-side
+line, which a scratch run had shown to remove the error, did not change
+the figure in the bench. The cause is not found.
+
+26. Old trim at slow_cold with the new simulator settings
+---------------------------------------------------------
+
+With the 0.01 fC charge tolerance the first-cut comparator still left 9.52
+mV of residual offset at slow_cold for one mismatch sample (code 22, with
+the code-16 trip at +1.16 mV). Cause: the tail's turn-on kick on the
+tracked gate nodes drains through VOCM during calibration and through the
+1 kOhm sources in operation, so the search and the bisection see
+different offsets. A trim by charge injection on sampled gate nodes gave
+0.52 mV on the same draw in a first build, which is not in the macro yet
+because its offset bench still misreads the first trial after the search.
