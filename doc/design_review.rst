@@ -258,8 +258,7 @@ are listed below.
      - Race-free phase generator (Johnson counter stepped as the lines go
        off), no breakpoint source, and a charge tolerance of 0.01 fC so
        that the step control sees the standard cells. Power-down holds
-       every plate and op-amp node on a reference, so the slow_cold
-       operating point converges.
+       every plate and op-amp node on a reference.
      - Own row macro_cpu (tone.cpu_s_per_us, at most 2.3). Result: missed.
        16 us slices take 22 CPU s/us at typ, 24 at slow_cold and 21 at
        fast_hot (scratch runs of the tone deck with rusage). Pending.
@@ -313,8 +312,9 @@ listed below.
      - serious
      - In power-down every virtual-ground line is on with both banks
        reset, and the op-amp pulls its outputs low.
-     - The whole-macro deck's operating point converges at slow_cold
-       (16 us slice).
+     - The whole-macro deck's operating point converged at slow_cold with
+       the second bias cell (16 us slice). With the first-cut bias
+       restored it fails again, pending (design failure 14).
    * - RV-4
      - The phase generator alone fails its operating point at slow_cold.
      - serious

@@ -159,8 +159,12 @@ clock the phase generator holds p1, p1e and every virtual-ground line high
 with both banks reset to VCMI and VOCM, so each plate and each op-amp input
 sits on a reference or a driven node, and the op-amp pulls its outputs low
 in power-down. Every run adds 1 Tohm from each node to ground (1 pA per
-volt) for the stack nodes inside the cells. The whole-macro deck now starts
-at slow_cold.
+volt) for the stack nodes inside the cells. With these the whole-macro
+deck started at slow_cold and ran a 16 us slice with the second bias cell
+(item 24). With the first-cut bias restored it fails its operating point at
+slow_cold again, so a node of that bias still has no DC path in
+power-down. The integrators and bank-return benches fail theirs at
+slow_cold with either bias. These rows stay pending at slow_cold.
 
 15. Integrator figures at fast_hot and the loop decay
 -----------------------------------------------------
