@@ -171,20 +171,34 @@ are listed below.
      - serious
      - Each bank is reset to VCMI and VOCM only while the other bank holds
        the op-amp in feedback (lines ra and rb from the phase generator).
-     - RESULT_LR2
+     - bankreturn bench, reset_residue_mv with 2 mV in series with one
+       op-amp input: 2.29 mV at typ and fast_hot and 2.30 mV at slow_cold
+       (the slow_cold figure from the bench deck run by hand), against 54
+       mV with the old reset. Quiet at every corner with op-amp mismatch is
+       pending, because the whole macro runs at typ only.
    * - LR-3
      - The transistors' centre gain is 7.8 dB against 6.0 dB from the
        equations.
      - serious
      - Early lines open the virtual-ground switches 2.8 to 5.1 ns before the
        output-side gates at every corner.
-     - RESULT_LR3
+     - bankreturn bench at typ: integrator2 returns 1.0033 and integrator3
+       0.9502 against 1.000 and 0.9412, so the own rows bank_return_int2
+       and bank_return_int3 are pending (design failure 25). A scratch run
+       with the early lines had given 0.99975 and 0.94096. The tone bench
+       prints gain_tran_db: {GAIN}.
    * - LR-4
      - The trim step follows the StrongARM pair's I/gm, so no typical LSB
        fits 1.1 to 1.9 mV at every corner.
      - serious
-     - RESULT_LR4_FIX
-     - RESULT_LR4
+     - None in the macro yet. A trim by charge injection on sampled gate
+       nodes, whose step is a capacitor ratio times VDD, was built and
+       reviewed, but its offset bench still misreads the first trial
+       after the search, so it is not merged.
+     - Offset bench with the first-cut comparator at typ over 20 samples:
+       an LSB of 1.40 to 1.48 mV and a threshold of 15.52 to 16.27 mV. The charge-injection trim gave an LSB of 1.23 to
+       1.54 mV and a threshold of 13.3 to 16.7 mV in five samples over the
+       three corners. Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V, and moves INT1's virtual ground by 34 mV at
        the supply limits.
@@ -208,7 +222,7 @@ are listed below.
      - serious
      - The quiet bench fails when READY never rises and prints
        cal_done_us and the bank pre-charge.
-     - RESULT_LR7
+     - Quiet bench at typ in the .ci/run: {QUIET}.
    * - LR-8
      - The startup bench passes a bias that never starts.
      - serious
@@ -230,7 +244,7 @@ are listed below.
      - The tone bench prints v3_amplitude_mv, v3_worst_mv (amplitude times
        cos 45 deg) and v3_worst_margin_mv over the 19 mV top of the
        threshold window, so the tone's phase no longer matters.
-     - RESULT_LR10
+     - Tone bench at typ in the .ci/run: {V3}.
    * - LR-11
      - DET is read less than 1 ns before its edge.
      - minor
@@ -245,12 +259,16 @@ are listed below.
      - Own row residual_corners over 20 samples at every corner. The step
        failures came from trim capacitors left floating on pMOS-only
        switches and from latch nodes the step control could not see.
-     - RESULT_LR12
+     - Own row residual_corners, pending: 0.02 to 1.23 mV at typ, up to 9.52 mV at
+       slow_cold (with the new simulator settings) and 2.02 mV at
+       fast_hot. The time-step failures of the first cut at slow_cold came
+       from trim capacitors left floating on pMOS-only switches.
    * - LR-13
      - The bank-equation figure cannot see the -z^-2 return.
      - minor
      - Replaced by the bank-return bench.
-     - RESULT_LR13
+     - Own rows bank_return_int2 and bank_return_int3, pending (LR-3).
+       The bank_equation row is removed.
    * - LR-14
      - The whole-macro run costs an hour of CPU and hides a counter race
        behind breakpoints.
@@ -337,5 +355,7 @@ listed below.
      - The DAC reset pMOS of the new trim is driven with the wrong
        polarity.
      - minor
-     - RESULT_RV7_FIX
-     - RESULT_RV7
+     - In the charge-injection trim, which is not merged, the DAC reset
+       pMOS is driven from OR(ck, dac).
+     - The threshold appears (13.3 to 16.7 mV) in the five offset samples
+       of that trim. Not in the macro yet.

@@ -64,7 +64,7 @@ pending are listed in `signoff/pending` with their reasons.
 | quiet | 0 trips | {QUIET} | not simulated (pending) | not simulated (pending) | quiet |
 | calibration_time | at most 25 us | {CAL} | 11.50 us in a 16 us slice | 11.50 us in a 16 us slice | tone |
 | bias_startup | at most 10 us | 0.084 us | 0.120 us | 0.075 us | startup |
-| residual_offset | at most 2 mV, 20 samples | {RESID} | | | offset |
+| residual_offset | at most 2 mV, 20 samples | 0.02 to 1.23 mV | | | offset |
 | phase_margin | at least 55 deg | 79.0 deg | 69.2 deg | 78.1 deg | stability |
 | stopband | at least 40 dB | not built (pending) | | | response |
 | gain_agreement | at most 1 dB | not built (pending) | | | tone |
@@ -87,9 +87,9 @@ They are listed below in the same form.
 |---|---|---|---|---|---|
 | phase_gap | at least 10 ns | 15.5 ns | 20.7 ns | 12.6 ns | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate |
-| trim_lsb | 1.1 to 1.9 mV, 20 samples at typ | {LSB} | | | offset |
-| trim_threshold | 11 to 19 mV, 20 samples at typ | {THR} | | | offset |
-| residual_corners | at most 2 mV, 20 samples | {RESID} | up to 9.52 mV (pending) | up to 2.02 mV (pending) | offset |
+| trim_lsb | 1.1 to 1.9 mV, 20 samples at typ | 1.40 to 1.48 mV | | | offset |
+| trim_threshold | 11 to 19 mV, 20 samples at typ | 15.52 to 16.27 mV | | | offset |
+| residual_corners | at most 2 mV, 20 samples | 0.02 to 1.23 mV | up to 9.52 mV (pending) | up to 2.02 mV (pending) | offset |
 | bias_ok_level | at least 0.8 VDD, 100 samples | | 5 of 20 samples low (pending) | | bias_ok |
 | vocm_level | 0.57 to 0.63 V, 100 samples | | 0.535 to 0.547 V (pending) | | bias_ok |
 | bank_return_int2 | 0.999 to 1.001 | 1.0033 (pending) | operating point fails | 1.0058 (pending) | bankreturn |
@@ -97,10 +97,14 @@ They are listed below in the same form.
 | virtual_ground, settling, loop_decay | 20 mV, 0.1%, 59.4 to 72.6 us | {INTEG} | operating point fails (pending) | not run | integrators |
 | macro_cpu | at most 2.3 CPU s per us | {CPU} (pending) | | | tone |
 
-The residual offset at slow_cold and fast_hot, the LSB and the threshold at
-every corner come from runs of the first-cut comparator, and the bias rows
-from the first-cut bias, which was restored after the second bias cell
-stopped two whole-macro runs (design failure 24). The bank-return figures
+The residual offset at slow_cold and fast_hot comes from offset runs of the
+first-cut comparator outside sign-off: 9.52 mV in one of two samples with
+the present simulator settings at slow_cold, and 2.02 mV in one of 16 at
+fast_hot with the first cut's settings. The same runs gave an LSB of 1.20
+to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot, which still
+follows the pair's I/gm. The bias rows are from the first-cut bias, which
+was restored after the second bias cell stopped two whole-macro runs
+(design failure 24). The bank-return figures
 at fast_hot come from the bench before the virtual-ground lines were made
 to close after the output-side lines.
 
@@ -144,13 +148,14 @@ OSDI transistor models take no gmin. No deck carries breakpoints.
 
 The whole-macro transient of 262 us dominates the run time. The figures
 below are CPU seconds per simulated microsecond from scratch runs of the
-tone deck with `rusage all`, 16 us from power-down through calibration.
+tone deck with `rusage all`, 16 us (30 us at typ) from power-down through
+calibration.
 
 | Corner | CPU s per us | Time points per us |
 |---|---|---|
-| typ | {CPU_TYP} | {PTS_TYP} |
-| slow_cold | {CPU_SC} | {PTS_SC} |
-| fast_hot | {CPU_FH} | {PTS_FH} |
+| typ | 25.7, 30 us slice while a CI run loaded the machine | 1,212 |
+| slow_cold | 23.7, with the withdrawn second bias cell, because the operating point fails with the first-cut bias | 1,135 |
+| fast_hot | 19.3 | 1,123 |
 
 The plan's budget is 10 CPU minutes per whole-macro run, about 2.3 CPU
 seconds per microsecond, and it is missed by a factor of about ten. Each
