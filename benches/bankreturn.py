@@ -37,19 +37,25 @@ EXPECTED = {"int2": 1.0, "int3": 32 / 34}
 LINES = ["a0", "b0", "a1", "b1"]
 EARLY = ["a0e", "b0e", "a1e", "b1e"]
 
-COMMON = """
+# bias, phases and clocks shared with the integrators bench
+SETUP = """
+.options method=gear
 vsup   vdd  0 {vdd}
 vbench vddb 0 {vdd}
 vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 xbclk  clk  clks vddb 0 sg13g2_buf_4
 ven    ens  0 pwl(0 0 {t_enable} 0 {t_enable_edge} {vdd})
 xben   en   ens vddb 0 sg13g2_buf_1
-vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
+vcal   cals 0 pwl(0 {cal_start} {t_release} {cal_start} {t_release_edge} 0)
 xbcal  cal  cals vddb 0 sg13g2_buf_4
 xical  calb cals vddb 0 sg13g2_inv_4
 xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
-xphase clk en calb gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
-+      a0e a1e b0e b1e ra rab rb rbb ckc vdd 0 phase_gen
+xphase clk en calb gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb ckc vdd 0 phase_gen
+* next-stage sampling branches on a held virtual ground
+vload  vgl  0 0.35
+"""
+
+COMMON = SETUP + """
 * burst through 1 kOhm around vocm, steps in the middle of p2
 exp    zps  0 vocm 0 1
 vzp    zpd  zps pwl({burst})
@@ -57,8 +63,6 @@ rzp    zpd  zp  1k
 exn    zns  0 vocm 0 1
 vzn    zns  znd pwl({burst})
 rzn    znd  zn  1k
-* next-stage branches on a held virtual ground
-vload  vgl  0 0.35
 """
 
 INT2 = """
@@ -183,7 +187,7 @@ def deck(name, body, vdd, saves=(), t_stop=None):
             ".include %s" % ngspice.environment("SIGNOFF_HEADER"),
             ".include %s" % ngspice.environment("SIGNOFF_NETLIST")]
     head += [".include %s" % os.path.join(root, level) for level in LEVELS]
-    text = (COMMON.format(vdd=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
+    text = (COMMON.format(vdd=vdd, cal_start=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
                           t_release=release, t_release_edge=release + 100e-12,
                           burst=burst(T_RELEASE + 0.75 * CLOCK))
             + body

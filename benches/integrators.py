@@ -30,22 +30,7 @@ VOCM = 0.6
 LOOP_RADIUS = 0.98495812  # INT2-INT3 loop, from the difference equations
 CLOCK = 1e-6
 
-COMMON = """
-.options method=gear
-vsup   vdd  0 {vdd}
-vbench vddb 0 {vdd}
-vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-xbclk  clk  clks vddb 0 sg13g2_buf_4
-ven    ens  0 pwl(0 0 {t_enable} 0 {t_enable_edge} {vdd})
-xben   en   ens vddb 0 sg13g2_buf_1
-vcal   cals 0 pwl(0 {cal_start} {t_release} {cal_start} {t_release_edge} 0)
-xbcal  cal  cals vddb 0 sg13g2_buf_4
-xical  calb cals vddb 0 sg13g2_inv_4
-xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
-xphase clk en calb gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb ckc vdd 0 phase_gen
-* next-stage sampling branches on a held virtual ground
-vload  vgl  0 0.35
-"""
+COMMON = bankreturn.SETUP
 
 BANK_RUN = """
 * constant input through 1 kOhm, V3 input at vocm
