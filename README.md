@@ -61,7 +61,7 @@ pending are listed in `signoff/pending` with their reasons.
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
 | detect_typ, detect | at least 1 trip per tone period | {DETECT} | not simulated (pending) | not simulated (pending) | tone |
-| quiet | 0 trips | {QUIET} | not simulated (pending) | not simulated (pending) | quiet |
+| quiet | 0 trips | {QUIET_TRIPS} | not simulated (pending) | not simulated (pending) | quiet |
 | calibration_time | at most 25 us | {CAL} | 11.50 us in a 16 us slice | 11.50 us in a 16 us slice | tone |
 | bias_startup | at most 10 us | 0.084 us | 0.120 us | 0.075 us | startup |
 | residual_offset | at most 2 mV, 20 samples | 0.02 to 1.23 mV | | | offset |
