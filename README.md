@@ -62,7 +62,7 @@ pending are listed in `signoff/pending` with their reasons.
 |---|---|---|---|---|---|
 | detect_typ, detect | at least 1 trip per tone period | {DETECT} | not simulated (pending) | not simulated (pending) | tone |
 | quiet | 0 trips | {QUIET_TRIPS} | not simulated (pending) | not simulated (pending) | quiet |
-| calibration_time | at most 25 us | {CAL} | 11.50 us in a 16 us slice | 11.50 us in a 16 us slice | tone |
+| calibration_time | at most 25 us | {CAL} | operating point fails (pending) | 11.50 us in a 16 us slice | tone |
 | bias_startup | at most 10 us | 0.084 us | 0.120 us | 0.075 us | startup |
 | residual_offset | at most 2 mV, 20 samples | 0.02 to 1.23 mV | | | offset |
 | phase_margin | at least 55 deg | 79.0 deg | 69.2 deg | 78.1 deg | stability |
@@ -75,10 +75,11 @@ pending are listed in `signoff/pending` with their reasons.
 | detect_30mv (stretch) | at least 1 trip per tone period | {DET30} | | | tone |
 | duty_current (stretch) | at most 5 uA | {IDUTY} | | | tone |
 
-The slices at slow_cold and fast_hot are scratch runs of the tone deck for
-16 us, which cover enable, calibration and the first clocks of detection.
-In them the bank lines kept their sequence and every trim bit followed its
-decision.
+The fast_hot figure is from a scratch run of the tone deck for 16 us, which
+covers enable, calibration and the first clocks of detection. In it, and in
+a 30 us run at typ, the bank lines kept their sequence and every trim bit
+followed its decision. At slow_cold the deck's operating point fails with
+the restored first-cut bias (design failure 14).
 
 The project's own rows cover the windows that the design reviews ask for.
 They are listed below in the same form.
