@@ -156,13 +156,16 @@ def figures(kind, t, wave, vdd, vin_pp):
 
     # the run's own logic: bank lines in order, search bits as decided
     lines = {name: wave[name] for name in ("a0", "b0", "a1", "b1")}
-    print("bank_sequence_errors = %d" % detect.line_sequence_errors(
-        t, lines, wave["p2"], level, t_en + 5 * CLOCK, stop))
-    print("search_bit_errors = %d" % detect.search_errors(
-        t, wave["clk"], wave["cal"], wave["comp"], [wave["t%d" % bit] for bit in range(5)], level, t_en))
+    sequence = detect.line_sequence_errors(t, lines, wave["p2"], level, t_en + 5 * CLOCK, stop)
+    search = detect.search_errors(t, wave["clk"], wave["cal"], wave["comp"],
+                                  [wave["t%d" % bit] for bit in range(5)], level, t_en)
+    print("bank_sequence_errors = %d" % sequence)
+    print("search_bit_errors = %d" % search)
+    if sequence or search:
+        raise detect.MeasureError("the run's bank lines or search bits are wrong")
 
-    # DET changes on falling clock edges and is read half a clock later
-    read = detect.first_fall(t, wave["clk"], level, after=start) + 0.5 * CLOCK
+    # DET changes on falling clock edges and is read on the rising edge after
+    read = detect.first_rise(t, wave["clk"], level, after=start)
     trips = detect.trips_per_period(t, wave["det"], vdd, start, stop, CLOCK, 1 / F_TONE, read=read)
     t_ready = detect.first_rise(t, wave["ready"], level, after=t_en)
     if kind == "quiet":
