@@ -64,7 +64,7 @@ run-%:
 # Each block's shortest bench once at the crossings that the corners leave
 # out: fast and hot at 1.08 V, slow and hot at 1.08 V, and passives against
 # transistors from the crossings configuration. Not part of CI.
-CROSS_BENCHES := startup bias_ok stability tgate phases offset bankreturn
+CROSS_BENCHES := startup bias_ok stability tgate phases offset
 CROSS_CONFIG  := crossings/naktone_crossings.toml
 CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_cold_bcs+kit fast_hot_wcs+kit
 

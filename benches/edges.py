@@ -103,22 +103,6 @@ def early_leads(time, early, late, level):
     return np.array(leads)
 
 
-def rise_lags(time, late, early, level):
-    """Delay of each rise of late after the last rise of early, negative if early rises after."""
-    early_rises = crossings(time, early, level, "rise")
-    lags = []
-    for rise in crossings(time, late, level, "rise"):
-        before = early_rises[early_rises <= rise]
-        after = early_rises[early_rises > rise]
-        if len(before) and (not len(after) or rise - before[-1] <= after[0] - rise):
-            lags.append(rise - before[-1])
-        elif len(after):
-            lags.append(rise - after[0])
-    if not lags:
-        raise MeasureError("no rise of the late line")
-    return np.array(lags)
-
-
 def break_before_make(time, lines, level):
     """Smallest time from the fall of one line to the rise of another, negative on overlap."""
     rises = {name: crossings(time, signal, level, "rise") for name, signal in lines.items()}
@@ -220,18 +204,7 @@ STARTUP = ["ib_ramp10", "ib_ramp100", "ib_toggle", "vdd_ramp10", "vdd_ramp100",
            "vcmi_toggle", "vocm_toggle"]
 
 PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0b",
-          "a1", "a1b", "b0", "b0b", "b1", "b1b", "a0e", "a1e", "b0e", "b1e", "ra", "rb", "calb", "ckc", "i_dut"]
-
-
-# outputs held high in power-down: p1, the complements, the virtual-ground
-# lines and both bank resets
-IDLE_HIGH = {"p1", "p1e", "p2b", "a0b", "a1b", "b0b", "b1b", "a0e", "a1e", "b0e", "b1e", "ra", "rb"}
-
-
-def overlap_time(time, first, second, level):
-    """Total time for which both signals are high."""
-    both = (first > level) & (second > level)
-    return float(np.sum(np.diff(time)[both[:-1] & both[1:]]))
+          "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
 
 
 # startup limits
@@ -314,20 +287,9 @@ def phases(path, cycles=4):
     first = first_crossing(time, wave["p1"], level, "rise", start)
     idle = -mean_between(time, wave["i_dut"], time[0] + 0.1 * (start - time[0]), start - 0.05 * (start - time[0]))
     before = start - 0.05 * (start - time[0])
-    wrong = [name for name in PHASES[3:-1] if name != "calb"
-             and is_high(time, wave[name], level, before) != (name in IDLE_HIGH)]
-    period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
-    supply = -mean_between(time, wave["i_dut"], first, first + cycles * period)
-
-    # output lines against their bank's reset from enable on
-    overlap_out = max(overlap_time(time[time >= start], wave["r" + name[0]][time >= start],
-                                   wave[name][time >= start], level)
-                      for name in ("a0", "b0", "a1", "b1"))
-
-    # Until the first gated clock every virtual-ground line and both resets
-    # are held on, so the line checks start just after it.
-    clocked = first_crossing(time, wave["p1"], level, "fall", start)
-    keep = time >= clocked
+    wrong = [name for name in PHASES[3:-1]
+             if is_high(time, wave[name], level, before) != name.endswith("b")]
+    keep = time >= start
     time = time[keep]
     wave = {name: signal[keep] for name, signal in wave.items()}
 
@@ -336,24 +298,7 @@ def phases(path, cycles=4):
     leads = np.concatenate([early_leads(time, wave["p1e"], wave["p1"], level),
                             early_leads(time, wave["p2e"], wave["p2"], level)])
     lines = {name: wave[name] for name in ("a0", "b0", "a1", "b1")}
-    early = {name: wave[name + "e"] for name in lines}
-    # a line still on at the end of the record has no lead to give
-    vg_leads = np.concatenate([early_leads(time, early[name], lines[name], level) for name in lines
-                               if len(crossings(time, lines[name], level, "fall"))])
-    vg_lags = np.concatenate([rise_lags(time, early[name], lines[name], level) for name in lines
-                              if len(crossings(time, early[name], level, "rise"))])
-    resets = {"a": wave["ra"], "b": wave["rb"]}
-    overlap = max([overlap_out] + [overlap_time(time, resets[name[0]], signal, level)
-                                   for name, signal in early.items()])
     gates = {name: wave[name] for name in ("p1", "p2")}
-    # the record starts after the first bank, so the sequence starts at the next
-    order = ["a0", "b0", "a1", "b1"]
-    firsts = {name: crossings(time, lines[name], level, "rise") for name in order}
-    firsts = {name: rises[0] for name, rises in firsts.items() if len(rises)}
-    if not firsts:
-        raise MeasureError("no bank line rises")
-    opening = order.index(min(firsts, key=firsts.get))
-    sequence = order[opening:] + order[:opening]
     closed = crossings(time, wave["p1"], level, "fall")
     strobe = [first_crossing(time, wave["ckc"], level, "rise", rise) - rise
               for rise in crossings(time, wave["p1"], level, "rise") if rise < closed[-1]]
@@ -364,23 +309,21 @@ def phases(path, cycles=4):
             if (p2_rises > rise).any()]
     if not lead:
         raise MeasureError("no bank line rises before a p2")
+    period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
+    stop = first + cycles * period
     return [("gap_min_ns", gaps.min() * 1e9),
             ("gap_max_ns", gaps.max() * 1e9),
             ("early_ns", leads.min() * 1e9),
             ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
             ("bank_lead_ns", min(lead) * 1e9),
             ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
-            ("bank_state_errors", bank_errors(time, lines, gates, level, sequence)
-             + bank_errors(time, early, gates, level, sequence)),
-            ("vg_lead_ns", vg_leads.min() * 1e9),
-            ("vg_lag_ns", vg_lags.min() * 1e9),
-            ("reset_overlap_ns", overlap * 1e9),
+            ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
             ("ckc_delay_ns", min(strobe) * 1e9),
             ("ckc_lead_ns", strobe_end.min() * 1e9),
             ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),
                                  pulse_widths(time, wave["p2"], level).min()) * 1e9),
             ("idle_state_errors", len(wrong)),
-            ("i_phase_ua", supply * 1e6),
+            ("i_phase_ua", -mean_between(time, wave["i_dut"], first, stop) * 1e6),
             ("i_idle_na", idle * 1e9)]
 
 

@@ -1,14 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# integrators.py   settling, virtual ground and loop decay
+# integrators.py   bank equation, virtual ground and loop decay
 # ----------------------------------------------------------------------------
 """Two transients of the integrators with the real bias and phases.
 
 The first drives integrator2 alone with a constant input over three pol
-periods. The virtual-ground common mode must return to VCMI after every bank
-reconnection, and the step must have settled at the end of p2. The second
-joins integrator2 and integrator3 with no input, starts from a charged bank,
-and fits the decay of the ring. Both runs fail on a wrong bank-line order.
+periods. Every clock must add k*x to -y[n-2], the virtual-ground common mode
+must return to VCMI after every bank reconnection, and the step must have
+settled at the end of p2. The second joins integrator2 and integrator3 with
+no input, starts from a charged bank, and fits the decay of the ring.
 """
 
 import os
@@ -17,7 +17,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import bankreturn, detect, ngspice  # noqa: E402
+from benches import detect, ngspice  # noqa: E402
 
 LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
           "spice/integrator2.spice", "spice/integrator3.spice"]
@@ -25,12 +25,27 @@ T_ENABLE = 1e-6
 T_RELEASE = 8e-6          # cal low: bias settled, banks reset
 X_DIFF = 0.4              # constant differential input of the first run
 K_NOMINAL = 2 / 32
-VCMI = 0.35
-VOCM = 0.6
 LOOP_RADIUS = 0.98495812  # INT2-INT3 loop, from the difference equations
 CLOCK = 1e-6
 
-COMMON = bankreturn.SETUP
+# Runs at the default trtol of 7 stopped with a time step too small at the
+# p2 edge after 20 to 95 us, as the whole-macro runs did.
+COMMON = """
+.options method=gear trtol=1
+vsup   vdd  0 {vdd}
+vbench vddb 0 {vdd}
+vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
+xbclk  clk  clks vddb 0 sg13g2_buf_4
+ven    ens  0 pwl(0 0 {t_enable} 0 {t_enable_edge} {vdd})
+xben   en   ens vddb 0 sg13g2_buf_1
+vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
+xbcal  cal  cals vddb 0 sg13g2_buf_4
+xical  calb cals vddb 0 sg13g2_inv_4
+xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
+xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd 0 phase_gen
+* next-stage sampling branches on a held virtual ground
+vload  vgl  0 0.35
+"""
 
 BANK_RUN = """
 * constant input through 1 kOhm, V3 input at vocm
@@ -43,52 +58,36 @@ rxn    xnd  xn 1k
 rzp    vocm zp 1k
 rzn    vocm zn 1k
 xint   xp xn zp zn outp outn ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb en vdd 0 integrator2
++      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator2
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 .control
 set num_threads=1
-* time steps below 1 fs must stay apart in the written data
-set numdgt=12
-save v(outp) v(outn) v(xint.vgp) v(xint.vgn) v(vcmi) v(p2) v(en) {lines}
+save v(outp) v(outn) v(xint.vgp) v(xint.vgn) v(vcmi) v(p2) v(en)
 tran 20n {t_stop}
-wrdata bank.txt v(outp)-v(outn) (v(xint.vgp)+v(xint.vgn))/2-v(vcmi) v(p2) v(en) {lines}
+wrdata bank.txt v(outp)-v(outn) (v(xint.vgp)+v(xint.vgn))/2-v(vcmi) v(p2) v(en)
 .endc
 .end
 """
 
 LOOP_RUN = """
 * INT2 and INT3 in a loop, V1 input at vocm, bank A of INT3 charged
-* cal stays low, so no reset clears the charge. In power-down the four
-* virtual-ground lines join each op-amp's inputs and top plates into one
-* node, which starts on VCMI, and every output plate starts on VOCM.
 rzp    vocm zp 1k
 rzn    vocm zn 1k
 xint2  zp zn v3p v3n i2p i2n ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb en vdd 0 integrator2
++      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator2
 xint3  i2p i2n v3p v3n ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb en vdd 0 integrator3
++      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator3
 xld1   i2p i2n vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
-.ic v(xint3.vgp)={vcmi}       v(xint3.vgn)={vcmi}
-.ic v(xint3.xbank.oap)={high} v(xint3.xbank.oan)={low}
-.ic v(xint3.xbank.obp)={vocm} v(xint3.xbank.obn)={vocm}
-.ic v(xint2.vgp)={vcmi}       v(xint2.vgn)={vcmi}
-.ic v(xint2.xbank.oap)={vocm} v(xint2.xbank.oan)={vocm}
-.ic v(xint2.xbank.obp)={vocm} v(xint2.xbank.obn)={vocm}
+.ic v(xint3.xbank.oap)=0.45 v(xint3.xbank.oan)=0.15
 .control
 set num_threads=1
-* time steps below 1 fs must stay apart in the written data
-set numdgt=12
-save v(v3p) v(v3n) v(en) {lines}
+save v(v3p) v(v3n) v(en)
 tran 20n {t_stop}
-wrdata loop.txt v(v3p)-v(v3n) v(en) {lines}
+wrdata loop.txt v(v3p)-v(v3n) v(en)
 .endc
 .end
 """
-
-
-# phases and bank lines, written after each run's own columns
-LINE_WAVES = ["p1", "p2"] + bankreturn.LINES + bankreturn.EARLY
 
 
 def simulate(name, body, **values):
@@ -97,17 +96,11 @@ def simulate(name, body, **values):
             ".include %s" % ngspice.environment("SIGNOFF_HEADER"),
             ".include %s" % ngspice.environment("SIGNOFF_NETLIST")]
     head += [".include %s" % os.path.join(root, level) for level in LEVELS]
-    lines = " ".join("v(%s)" % signal for signal in LINE_WAVES)
-    text = "\n".join(head) + (COMMON + body).format(lines=lines, **values)
-    ngspice.run(work, name, text)
+    text = "\n".join(head) + (COMMON + body).format(**values)
+    ngspice.run(work, name, text.replace(".control", ngspice.clock_ticks(values["t_stop"]) + ".control"))
     data = np.loadtxt(os.path.join(work, name + ".txt"))
     if data[-1, 0] < values["t_stop"] * 0.999:
         sys.exit("integrators.py: %s run stopped at %g s" % (name, data[-1, 0]))
-    first = data.shape[1] - 2 * len(LINE_WAVES) + 1
-    waves = {signal: data[:, first + 2 * k] for k, signal in enumerate(LINE_WAVES)}
-    wrong = bankreturn.line_errors(data[:, 0], waves, values["vdd"])
-    if wrong:
-        raise detect.MeasureError("%s run: %d bank-line errors" % (name, wrong))
     return data
 
 
@@ -117,15 +110,19 @@ def bank_figures(data, vdd):
     ends = first + 0.46e-6 + np.arange(13) * CLOCK     # just before p2 falls
     held = ends + 0.3e-6                                # middle of the next p1
     y_end, y_held = detect.sample(t, y, ends), detect.sample(t, y, held)
-    settle = np.abs(y_end - y_held) / (K_NOMINAL * X_DIFF) * 100
+    step = K_NOMINAL * X_DIFF
+    # the sampled branch is non-inverting: y[n] = -y[n-2] + k*x
+    bank = np.abs(y_held[2:] + y_held[:-2] - step) / step * 100
+    settle = np.abs(y_end - y_held) / step * 100
     common = np.abs(detect.sample(t, cm, ends)) * 1e3
+    print("bank_error_pct = %.3f" % bank.max())
     print("settle_error_pct = %.3f" % settle.max())
     print("vg_cm_error_mv = %.2f" % common.max())
 
 
 def loop_figures(data):
     t, v3 = data[:, 0], data[:, 1]
-    times = 20e-6 + 0.3e-6 + np.arange(40) * CLOCK
+    times = 20e-6 + 0.3e-6 + np.arange(100) * CLOCK
     samples = detect.sample(t, v3, times)
     # two consecutive held samples carry the ring's amplitude at fs/4
     envelope = np.hypot(samples[0::2], samples[1::2])
@@ -137,13 +134,12 @@ def loop_figures(data):
 def main():
     vdd = float(ngspice.environment("SIGNOFF_VDD"))
     times = dict(vdd=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
-                 t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12, cal_start=vdd)
+                 t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12)
     try:
         bank_figures(simulate("bank", BANK_RUN, half=X_DIFF / 2, t_stop=T_RELEASE + 15e-6,
                               **times), vdd)
-        loop_figures(simulate("loop", LOOP_RUN, t_stop=62e-6, vcmi=VCMI, vocm=VOCM,
-                              high=round(VOCM + 0.15, 3), low=round(VOCM - 0.15, 3),
-                              **dict(times, cal_start=0)))
+        loop_figures(simulate("loop", LOOP_RUN, t_stop=122e-6,
+                              **dict(times, t_release=0.5e-6, t_release_edge=0.5e-6 + 100e-12)))
     except (detect.MeasureError, ngspice.SimulationError) as error:
         sys.exit("integrators.py: %s" % error)
 

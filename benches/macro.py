@@ -25,7 +25,7 @@ F_TONE    = 250e3
 T_STOP    = T_ENABLE + T_WINDOW[1] + 0.5e-6
 DUTY      = 0.01
 
-MAX_STEP  = 50e-9
+MAX_STEP  = 20e-9
 
 # The ideal-op-amp run of the ladder puts the V3 samples on the peaks of a
 # tone of phase 45 degrees, so a phase of 0 puts them at +-45 degrees, the
@@ -84,6 +84,8 @@ def deck(kind, vdd, vin_pp, root):
         lines += [handle.read().replace("$ROOT", root)]
     lines += [".include %s" % os.path.join(root, level) for level in LEVELS]
     lines += [
+        "* The co-simulated logic cuts trtol to 1 for the whole deck. Runs with",
+        "* the default of 7 stopped with a time step too small after 50 to 75 us.",
         ".options method=gear",
         "",
         "* supplies: the macro alone on vsup",
@@ -105,6 +107,8 @@ def deck(kind, vdd, vin_pp, root):
         "xdut vdd 0 clk en inp inn det ready naktone",
         "cdet  det   0 10f",
         "cready ready 0 10f",
+        "",
+        ngspice.clock_ticks(T_STOP),
     ]
     if kind == "quiet":
         lines += ["", "* banks pre-charged before enable"] + precharge_lines()
@@ -113,8 +117,6 @@ def deck(kind, vdd, vin_pp, root):
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-        "* The co-simulated logic would cut trtol to 1 for the whole deck.",
-        "set xtrtol=7",
         "save " + " ".join(SAVED),
         "tran %g %g" % (MAX_STEP, T_STOP),
         "wrdata macro.txt " + " ".join(SAVED),
@@ -201,13 +203,13 @@ def main():
         sys.exit(__doc__)
     kind = sys.argv[1]
 
-    # One whole-macro run takes about 95 CPU minutes, so a sign-off run
+    # One whole-macro run takes about an hour of CPU time, so a sign-off run
     # simulates the macro at typ only. make corners sets NAKTONE_ALL_CORNERS.
     corner = ngspice.environment("SIGNOFF_CORNER")
     if corner != "typ" and not os.environ.get("NAKTONE_ALL_CORNERS"):
-        sys.exit("macro.py: whole-macro %s run not simulated at %s: it takes about 95 CPU "
-                 "minutes, so sign-off runs it at typ only (make corners runs every corner)"
-                 % (kind, corner))
+        sys.exit("macro.py: whole-macro %s run not simulated at %s: it takes about an "
+                 "hour of CPU time, so sign-off runs it at typ only (make corners runs "
+                 "every corner)" % (kind, corner))
     try:
         figures(kind, *run(kind))
     except (detect.MeasureError, ngspice.SimulationError) as error:

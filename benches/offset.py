@@ -10,7 +10,6 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -208,7 +207,9 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # models and the wrapper with the project root filled in
-    ngspice.write_spiceinit(workdir)
+    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    osdi = [pdk / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    (workdir / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
     wrapper = (ROOT / "spice" / "search_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (workdir / "search_cosim.spice").write_text(wrapper)
     deck = workdir / "offset.sp"

@@ -17,12 +17,7 @@ Ven        en_in 0 pwl(0 0 1.1u 0 1.1001u {vdd})
 Xclkbuf    clk clk_in vdds 0 sg13g2_buf_1
 Xenbuf     en en_in vdds 0 sg13g2_buf_1
 
-* cal from the search: high until 4.5 us, released on a falling clock edge
-Vcal       cal_in 0 pwl(0 {vdd} 4.75u {vdd} 4.7501u 0)
-Xcalbuf    calb cal_in vdds 0 sg13g2_inv_4
-
-Xdut       clk en calb gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
-+          a0e a1e b0e b1e ra rab rb rbb ckc vdd 0 phase_gen
+Xdut       clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd 0 phase_gen
 
 * lumped gate and wire loads of the switches, comparator and logic
 Cp1        p1   0 250f
@@ -39,25 +34,16 @@ Cb0        b0   0 80f
 Cb0b       b0b  0 80f
 Cb1        b1   0 80f
 Cb1b       b1b  0 80f
-Ca0e       a0e  0 40f
-Ca1e       a1e  0 40f
-Cb0e       b0e  0 40f
-Cb1e       b1e  0 40f
-Cra        ra   0 40f
-Crab       rab  0 40f
-Crb        rb   0 40f
-Crbb       rbb  0 40f
 Cckc       ckc  0 20f
 Cgclk      gclk 0 20f
 
-.options method=gear
+* Nodes inside off series stacks float at slow_cold and stall the operating
+* point. A 1 Tohm shunt on every node settles them and adds well under 1 nA.
+.options method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-* time steps below 1 fs must stay apart in the written data
-set numdgt=12
-save v(vdd) v(en) v(gclk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(a0) v(a0b) v(a1) v(a1b) v(b0) v(b0b) v(b1) v(b1b) v(a0e) v(a1e) v(b0e) v(b1e) v(ra) v(rb) v(calb) v(ckc) i(vdut)
-tran 20n 7u
-rusage all
-wrdata phases.txt v(vdd) v(en) v(gclk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(a0) v(a0b) v(a1) v(a1b) v(b0) v(b0b) v(b1) v(b1b) v(a0e) v(a1e) v(b0e) v(b1e) v(ra) v(rb) v(calb) v(ckc) i(vdut)
+save v(vdd) v(en) v(gclk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(a0) v(a0b) v(a1) v(a1b) v(b0) v(b0b) v(b1) v(b1b) v(ckc) i(vdut)
+tran 0.5n 7u
+wrdata phases.txt v(vdd) v(en) v(gclk) v(p1) v(p1b) v(p2) v(p2b) v(p1e) v(p2e) v(a0) v(a0b) v(a1) v(a1b) v(b0) v(b0b) v(b1) v(b1b) v(ckc) i(vdut)
 .endc
 .end

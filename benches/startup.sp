@@ -46,8 +46,6 @@ Xbuft       okt_out okt vdds 0 sg13g2_buf_1
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-* time steps below 1 fs must stay apart in the written data
-set numdgt=12
 save v(vdd10) v(vdd100) v(ent) v(ok10) v(ok100) v(okt) v(vcmit) v(vocmt) i(vib10) i(vib100) i(vibt) i(vsupply)
 tran 20n 130u
 wrdata startup.txt i(vib10) i(vib100) i(vibt) v(vdd10) v(vdd100) v(ent) v(ok10) v(ok100) v(okt) i(vsupply) v(vcmit) v(vocmt)

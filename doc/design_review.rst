@@ -160,202 +160,122 @@ are listed below.
      - bias_ok rests near its threshold at slow_cold, so it stays low in
        about 40% of dies and READY never rises.
      - serious
-     - Ratio detector: the pull-up sources 2I against a pull-down of about
-       I/2, 4.6 to 4.9 times stronger at the operating point.
-     - bias_ok bench, own row bias_ok_level over 100 mismatch samples.
-       Result: bias_ok at VDD in 100 of 100 samples at typ, slow_cold and
-       fast_hot (signoff sim, bias_ok bench, 100 samples at each corner).
+     - A ratio detector in a second bias cell (design failure 19), not in
+       the macro.
+     - bias_ok bench, own row bias_ok_level over 100 samples at every
+       corner. Result with the first-cut bias: bias_ok low in 5 of 20
+       samples at slow_cold. Pending.
    * - LR-2
      - The bank reset opens the op-amps' differential loop, and an op-amp
-       offset leaves up to 170 mV on the banks at slow_cold.
+       offset leaves charge on the banks at slow_cold.
      - serious
-     - Each bank is reset to VCMI and VOCM only while the other bank holds
-       the op-amp in feedback (lines ra and rb from the phase generator).
-     - bankreturn bench, reset_residue_mv with 2 mV in series with one
-       op-amp input: 2.29 mV at typ and fast_hot and 2.30 mV at slow_cold
-       (the slow_cold figure from the bench deck run by hand), against 54
-       mV with the old reset. Quiet at every corner with op-amp mismatch is
-       pending, because the whole macro runs at typ only.
+     - An idle-bank reset (each bank reset only while the other holds the
+       op-amp in feedback) was built with the race-free phase generator
+       of design failure 18, not in the macro.
+     - In that build, 2 mV in series with one op-amp input left 2.29 to
+       2.30 mV on the banks at the three corners, against 54 mV with the
+       first-cut reset at slow_cold. Pending.
    * - LR-3
      - The transistors' centre gain is 7.8 dB against 6.0 dB from the
        equations.
      - serious
-     - Early lines open the virtual-ground switches 2.8 to 5.1 ns before the
-       output-side gates at every corner.
-     - bankreturn bench at typ: integrator2 returns 1.0033 and integrator3
-       0.9502 against 1.000 and 0.9412, so the own rows bank_return_int2
-       and bank_return_int3 are pending (design failure 25). A scratch run
-       with the early lines had given 0.99975 and 0.94096. The tone bench
-       prints gain_tran_db: {GAIN}.
+     - Early lines for the virtual-ground switches (design failure 20),
+       not in the macro.
+     - Bank-return runs: 1.0044 and 0.9561 at typ against 1.000 and
+       0.9412 with the first-cut lines, 0.99975 and 0.94096 with early
+       lines in a scratch run. Pending.
    * - LR-4
-     - The trim step follows the StrongARM pair's I/gm, so no typical LSB
-       fits 1.1 to 1.9 mV at every corner.
+     - The trim step follows the StrongARM pair's I/gm over the corners.
      - serious
-     - None in the macro yet. A trim by charge injection on sampled gate
-       nodes, whose step is a capacitor ratio times VDD, was built and
-       reviewed, but its offset bench still misreads the first trial
-       after the search, so it is not merged.
-     - Offset bench with the first-cut comparator at typ over 20 samples:
-       an LSB of 1.40 to 1.48 mV and a threshold of 15.52 to 16.27 mV. The charge-injection trim gave an LSB of 1.23 to
-       1.54 mV and a threshold of 13.3 to 16.7 mV in five samples over the
-       three corners. Pending.
+     - A trim by charge injection on sampled gate nodes, not in the macro
+       (design failure 21).
+     - Offset bench outside sign-off with the first-cut comparator: LSB
+       1.20 to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot.
+       Pending.
    * - LR-5
-     - VOCM is VDD/2, not 0.6 V, and moves INT1's virtual ground by 34 mV at
-       the supply limits.
+     - VOCM is VDD/2, not 0.6 V.
      - serious
-     - VOCM from the emitter-base voltage of a pnpMPA plus the core's PTAT
-       current, 0.589 to 0.609 V at ten operating points from 1.08 to
-       1.32 V and -40 to 85 C.
-     - Own row vocm_level (0.57 to 0.63 V, 100 samples). Result: 0.583 to
-       0.618 V over 100 samples at each corner (bias_ok bench).
+     - VOCM from a pnpMPA in the second bias cell, not in the macro.
+     - Own row vocm_level, pending: 0.535 to 0.547 V at slow_cold.
    * - LR-6
-     - VCMI is too low at the hot 1.08 V crossings, and the op-amp gain
-       falls to 57 to 59 dB.
+     - VCMI is too low at the hot 1.08 V crossings.
      - minor
-     - VCMI is a tap on the VOCM reference (0.343 to 0.356 V).
-     - Scratch operating-point and AC runs with the bias cell: 63.9 dB at
-       ss, 1.08 V, 85 C and 63.4 dB at ff, 1.08 V, 85 C, with the input
-       pair 160 to 175 mV above saturation. The tail sits at its
-       saturation knee at both crossings, which is open.
+     - Open with LR-5.
+     - Pending.
    * - LR-7
      - The quiet bench passes a macro that never calibrates.
      - serious
      - The quiet bench fails when READY never rises and prints
-       cal_done_us and the bank pre-charge.
-     - Quiet bench at typ in the .ci/run: {QUIET}.
+       cal_done_us and the bank pre-charge before and at enable.
+     - Quiet run in the .ci/run, pending until it has run.
    * - LR-8
      - The startup bench passes a bias that never starts.
      - serious
      - The final current must be within 10% of the enabled value and
        bias_ok above 0.8 VDD in every case.
-     - Unit tests with a dead bias, a bias that does not restart and
-       bias_ok at 0.75 VDD fail as they must. Startup bench: 0.68 us at
-       typ, 0.78 us at slow_cold and 0.76 us at fast_hot.
+     - Unit tests with a dead bias fail as they must. Startup bench: 0.084
+       us at typ, 0.120 us at slow_cold and 0.075 us at fast_hot, and 0.06
+       to 0.11 us at the four crossings.
    * - LR-9
      - Phase margin was measured with an ideal bias.
      - serious
      - The stability bench instantiates the bias cell.
-     - Stability bench: at least 81.0 deg differential and 73.8 deg
-       common-mode at the three corners, 79.1 and 72.2 deg at fast_hot with
-       1.08 V and 80.6 and 69.9 deg at slow_cold with 85 C.
+     - Stability bench: 79.0, 69.2 and 78.1 deg at typ, slow_cold and
+       fast_hot, and 66.5 to 81.2 deg at the four crossings.
    * - LR-10
      - The tone bench is not at the worst sampling phase.
      - minor
-     - The tone bench prints v3_amplitude_mv, v3_worst_mv (amplitude times
-       cos 45 deg) and v3_worst_margin_mv over the 19 mV top of the
-       threshold window, so the tone's phase no longer matters.
-     - Tone bench at typ in the .ci/run: {V3}.
+     - The tone bench prints the V3 amplitude, its worst-phase sample
+       (amplitude times cos 45 deg) and the margin over the 19 mV top of
+       the threshold window.
+     - Tone run in the .ci/run.
    * - LR-11
      - DET is read less than 1 ns before its edge.
      - minor
-     - DET is read half a clock after the falling clock edge on which it
-       changes.
-     - Unit tests of the reading phase. The tone and quiet runs at typ use
-       it.
+     - DET is read on the rising clock edge, half a clock after the
+       falling edge on which it changes.
+     - Unit tests of the reading phase.
    * - LR-12
-     - The residual offset is not gated at slow_cold and fast_hot, and
-       samples stopped with a time step too small.
+     - The residual offset is not gated at slow_cold and fast_hot.
      - serious
-     - Own row residual_corners over 20 samples at every corner. The step
-       failures came from trim capacitors left floating on pMOS-only
-       switches and from latch nodes the step control could not see.
-     - Own row residual_corners, pending: 0.02 to 1.23 mV at typ, up to 9.52 mV at
-       slow_cold (with the new simulator settings) and 2.02 mV at
-       fast_hot. The time-step failures of the first cut at slow_cold came
-       from trim capacitors left floating on pMOS-only switches.
+     - Own row residual_corners over 20 samples at every corner.
+     - Pending: up to 4.98 mV at slow_cold and 2.02 mV at fast_hot
+       outside sign-off (design failure 21).
    * - LR-13
      - The bank-equation figure cannot see the -z^-2 return.
      - minor
-     - Replaced by the bank-return bench.
-     - Own rows bank_return_int2 and bank_return_int3, pending (LR-3).
-       The bank_equation row is removed.
+     - A bank-return bench was built with the race-free phase generator.
+     - Not in the macro's benches yet. Pending.
    * - LR-14
-     - The whole-macro run costs an hour of CPU and hides a counter race
-       behind breakpoints.
+     - The whole-macro run costs an hour of CPU behind breakpoints.
      - serious
-     - Race-free phase generator (Johnson counter stepped as the lines go
-       off), no breakpoint source, and a charge tolerance of 0.01 fC so
-       that the step control sees the standard cells. Power-down holds
-       every plate and op-amp node on a reference.
-     - Own row macro_cpu (tone.cpu_s_per_us, at most 2.3). Result: missed.
-       16 us slices take 22 CPU s/us at typ, 24 at slow_cold and 21 at
-       fast_hot (scratch runs of the tone deck with rusage). Pending.
+     - The cause of the breakpoints is the step control's charge
+       tolerance (design failure 17). The race-free phase generator
+       without breakpoints cost more and stopped in long runs (design
+       failure 18).
+     - Own row macro_cpu, pending at 15.7 CPU s per us. The tone and
+       quiet runs now check that the bank lines keep their sequence and
+       that every trim bit follows its decision.
    * - minor
      - Strobe inside the V3 droop, M9 beyond the model's length, wrong
        size comments, .ci/run with HOME unset and without matplotlib.
      - minor
-     - Strobe 60 to 90 ns into p1 (phases bench at the three corners), M9
-       as four 10 um devices in series, comments corrected in the bias,
-       HOME set by .ci/run when unset or empty, matplotlib installed.
-     - Phases bench: ckc_delay_ns 74 at typ, 90 at slow_cold, 61 at
-       fast_hot.
+     - .ci/run sets HOME when it is unset or empty and installs
+       matplotlib. The others come with the race-free phase generator and
+       the second bias cell.
+     - .ci/run with an empty HOME.
 
 3. Review of the changed design
 ===============================
 
-The race-free phase generator, the idle-bank reset and the new trim scheme
-were reviewed by a reviewer who had no part in them and was given the
-specification and the three changed designs only. The reviewer ran the
-phase generator alone at the corners and the hot 1.08 V crossings and
-recomputed the trim figures. The phase generator's first cut had been
-built and measured on its own bench before the review. Its findings are
-listed below.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 30 8 28 28
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run, result
-   * - RV-1
-     - With the 0.01 fC charge tolerance and trapezoidal integration the
-       Johnson counter steps on both edges and skips a bank.
-     - serious
-     - Gear integration in the sign-off configuration for every run.
-       Every bench that carries the phase generator fails on a wrong line
-       sequence.
-     - Phases bench at the three corners: 0 line-state errors. The tone
-       and quiet runs print bank_sequence_errors and search_bit_errors.
-   * - RV-2
-     - The whole-macro run costs far more than CI's aim.
-     - serious
-     - None found in this cut. The run time is recorded and pending.
-     - Own row macro_cpu, pending (LR-14).
-   * - RV-3
-     - Without the old reset the op-amp inputs and outputs float in
-       power-down.
-     - serious
-     - In power-down every virtual-ground line is on with both banks
-       reset, and the op-amp pulls its outputs low.
-     - The whole-macro deck's operating point converged at slow_cold with
-       the second bias cell (16 us slice). With the first-cut bias
-       restored it fails again, pending (design failure 14).
-   * - RV-4
-     - The phase generator alone fails its operating point at slow_cold.
-     - serious
-     - Nodes without a DC path (design failures 14 and 18): 1 Tohm from
-       every node to ground for the stack nodes inside the cells.
-     - Phases bench at slow_cold runs: gap 20.7 ns, 0 line-state errors.
-   * - RV-5
-     - At the first clock bank A's output reset and its output line
-       overlap by 27 ps at fast_hot.
-     - minor
-     - The lines start one buffer after the resets drop.
-     - Phases bench: reset_overlap_ns is 0 at the three corners, from
-       enable on.
-   * - RV-6
-     - The strobe falls within 0.2 ns of integrator3's bank release.
-     - minor
-     - The strobe ends with p1e, 2.7 to 4.8 ns before p1.
-     - Phases bench: ckc_lead_ns 2.7 at fast_hot, 3.3 at typ.
-   * - RV-7
-     - The DAC reset pMOS of the new trim is driven with the wrong
-       polarity.
-     - minor
-     - In the charge-injection trim, which is not merged, the DAC reset
-       pMOS is driven from OR(ck, dac).
-     - The threshold appears (13.3 to 16.7 mV) in the five offset samples
-       of that trim. Not in the macro yet.
+The race-free phase generator, the idle-bank reset and the new trim were
+reviewed by a reviewer who had no part in them and was given the
+specification and the three changed designs only. The phase generator's
+first cut had been built and measured on its own bench before the review.
+The review found seven faults (trapezoidal integration stepping the counter
+on both edges, the whole-macro run time, op-amp nodes and the phase
+generator floating in power-down, a 27 ps reset overlap at the first
+clock, the strobe falling with integrator3's bank release and a DAC reset
+of the wrong polarity). Each was mended in that build and shown on its
+benches, and none is in the macro, for the reasons of design failures 18,
+19 and 21.

@@ -4,11 +4,9 @@
 * Bank A serves even clocks and bank B odd clocks. Line a0 connects bank A
 * straight and a1 connects it crossed, so each reuse returns -y[n-2]. The
 * halves are crossed, never their plates, so each plate keeps its own common
-* mode and the MIM bottom plate stays on the output side. The early lines
-* (a0e ...) drive the virtual-ground switches and open a few ns before the
-* output-side gates, so no output-side charge lands on a bank in use.
+* mode and the MIM bottom plate stays on the output side.
 
-.subckt bank vgp vgn outp outn vcmi vocm a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e ra rab rb rbb cal calb
+.subckt bank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b cal calb
 + vdd vss units=32
 
 * capacitors: top plate on the virtual ground
@@ -18,41 +16,38 @@ xcbp  vbp obp cap_cmim w=3.6u l=3.6u m={units}
 xcbn  vbn obn cap_cmim w=3.6u l=3.6u m={units}
 
 * bank A straight
-xas1 vap a0e vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xas2 van a0e vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xas1 vap a0 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xas2 van a0 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xas3 oap outp a0 a0b vdd vss tgate
 xas4 oan outn a0 a0b vdd vss tgate
 
 * bank A crossed
-xac1 vap a1e vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xac2 van a1e vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xac1 vap a1 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xac2 van a1 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xac3 oap outn a1 a1b vdd vss tgate
 xac4 oan outp a1 a1b vdd vss tgate
 
 * bank B straight
-xbs1 vbp b0e vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbs2 vbn b0e vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbs1 vbp b0 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbs2 vbn b0 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbs3 obp outp b0 b0b vdd vss tgate
 xbs4 obn outn b0 b0b vdd vss tgate
 
 * bank B crossed
-xbc1 vbp b1e vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbc2 vbn b1e vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbc1 vbp b1 vgn vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbc2 vbn b1 vgp vss sg13_lv_nmos w=1u l=0.13u ng=1
 xbc3 obp outn b1 b1b vdd vss tgate
 xbc4 obn outp b1 b1b vdd vss tgate
 
-* idle-bank reset
-* A bank is reset only while the other bank holds the op-amp in feedback, so
-* the differential loop never opens during cal and the op-amp offset is not
-* stored on the plates. In power-down both banks are reset and tie every plate.
-xra1 vap ra vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size, VCMI low enough for an nMOS
-xra2 van ra vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
-xra3 oap vocm ra rab vdd vss tgate                     ; 16 kOhm at slow_cold, 11 ns on the bank
-xra4 oan vocm ra rab vdd vss tgate                     ; same as xra3
-xrb1 vbp rb vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
-xrb2 vbn rb vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1   ; VG switch size
-xrb3 obp vocm rb rbb vdd vss tgate                     ; 16 kOhm at slow_cold, 11 ns on the bank
-xrb4 obn vocm rb rbb vdd vss tgate                     ; same as xrb3
+* reset while cal is high
+* The virtual grounds go to VCMI and the outputs are shorted together, so the
+* op-amp's own CMFB holds them at VOCM. The bank lines keep cycling during
+* calibration, so both banks pass through and keep only common-mode charge.
+* Shorting the outputs to the VOCM line instead lets the op-amps pull that
+* high-impedance line down.
+xrs1 vgp cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrs2 vgn cal vcmi vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrs3 outp outn cal calb vdd vss tgate
 
 * wire load estimate
 cwap vap vss 4f

@@ -313,13 +313,6 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     assert edges.main(["edges.py", "nothing"]) == 2
 
 
-def hold_idle(time, columns):
-    """Power-down levels until just before enable at 5 ns."""
-    for name in edges.IDLE_HIGH:
-        columns[name] = np.where(time < 4.9 * NS, 1.2, columns[name])
-    columns["p1b"] = 1.2 - columns["p1"]
-
-
 def test_phases_figures(tmp_path):
     time = np.linspace(0, 820 * NS, 82001)
     starts = 200 * NS * np.arange(4)
@@ -330,19 +323,12 @@ def test_phases_figures(tmp_path):
     p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
     p1e, p2e = train(20 * NS, 108 * NS), train(122 * NS, 202 * NS)
     lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
-    early = [pulses(time, [118 * NS + 200 * NS * k, 311 * NS + 200 * NS * k]) for k in range(4)]
-    # bank A is reset while a bank B line is on, and both are held before enable
-    reset_a = np.maximum(np.maximum(lines[1], lines[3]), 1.2 - pulses(time, [5 * NS]))
-    reset_b = np.maximum(np.maximum(lines[0], lines[2]), 1.2 - pulses(time, [5 * NS]))
     columns = {
         "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
         "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
         "p1e": p1e, "p2e": p2e, "a0": lines[0], "a0b": 1.2 - lines[0], "a1": lines[2],
         "a1b": 1.2 - lines[2], "b0": lines[1], "b0b": 1.2 - lines[1], "b1": lines[3],
-        "b1b": 1.2 - lines[3], "a0e": early[0], "a1e": early[2], "b0e": early[1], "b1e": early[3],
-        "ra": reset_a, "rb": reset_b, "calb": np.zeros_like(time),
-        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
-    hold_idle(time, columns)
+        "b1b": 1.2 - lines[3], "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     values = dict(edges.phases(str(path), cycles=3))
@@ -353,51 +339,9 @@ def test_phases_figures(tmp_path):
     assert values["bank_lead_ns"] == pytest.approx(4, abs=0.02)
     assert values["bank_edges_in_phase"] == 0
     assert values["bank_state_errors"] == 0
-    assert values["vg_lead_ns"] == pytest.approx(2, abs=0.02)
-    assert values["reset_overlap_ns"] == 0
     assert values["ckc_delay_ns"] == pytest.approx(2.5, abs=0.02)
     assert values["ckc_lead_ns"] == pytest.approx(1.9, abs=0.02)
     assert values["i_phase_ua"] == pytest.approx(5, rel=0.001)
     assert values["i_idle_na"] == pytest.approx(5000, rel=0.001)
     assert values["min_pulse_ns"] == pytest.approx(83, abs=0.02)
     assert values["idle_state_errors"] == 0
-
-
-def test_phases_reset_overlap(tmp_path):
-    time = np.linspace(0, 820 * NS, 82001)
-    starts = 200 * NS * np.arange(4)
-
-    def train(rise, fall):
-        return pulses(time, sorted([at + rise for at in starts] + [at + fall for at in starts]))
-
-    p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
-    lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
-    # bank A's reset stays on 3 ns into its own line a0
-    reset_a = np.maximum(pulses(time, [0, 121 * NS]), lines[1])
-    columns = {
-        "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
-        "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
-        "p1e": p1, "p2e": p2, "a0": lines[0], "a0b": 1.2 - lines[0], "a1": lines[2],
-        "a1b": 1.2 - lines[2], "b0": lines[1], "b0b": 1.2 - lines[1], "b1": lines[3],
-        "b1b": 1.2 - lines[3], "a0e": lines[0], "a1e": lines[2], "b0e": lines[1], "b1e": lines[3],
-        "ra": reset_a, "rb": np.zeros_like(time), "calb": np.zeros_like(time),
-        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
-    hold_idle(time, columns)
-    # bank B's reset never held in power-down
-    columns["rb"] = np.zeros_like(time)
-    path = tmp_path / "phases.txt"
-    write_wrdata(path, time, [columns[name] for name in edges.PHASES])
-    values = dict(edges.phases(str(path), cycles=3))
-    assert values["reset_overlap_ns"] == pytest.approx(3, abs=0.05)
-    assert values["idle_state_errors"] == 1
-
-
-def test_rise_lags_both_orders():
-    time = np.linspace(0, 100 * NS, 10001)
-    output = pulses(time, [10 * NS, 50 * NS])
-    late = pulses(time, [12 * NS, 48 * NS])
-    early = pulses(time, [7 * NS, 48 * NS])
-    assert edges.rise_lags(time, late, output, 0.6) == pytest.approx([2 * NS], abs=0.01 * NS)
-    assert edges.rise_lags(time, early, output, 0.6) == pytest.approx([-3 * NS], abs=0.01 * NS)
-    with pytest.raises(edges.MeasureError):
-        edges.rise_lags(time, np.zeros_like(time), output, 0.6)

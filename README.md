@@ -26,16 +26,6 @@ ladder's 10 kHz low-pass edge maps to 250 kHz +- 10 kHz. The couplings are
 2/32, 4/32 and 8/32 of a 32-unit bank (20 fF units), and the two
 terminations are 2-unit damping capacitors that act without delay.
 
-The phase generator steps a two-bit Johnson counter in the gap after p1,
-while every bank line is off. The virtual-ground switches of a bank have
-their own lines, which open 2.4 to 4.1 ns before the output-side gates and
-close 1.8 to 3.9 ns after them over the three corners, and p2 follows 5 ns
-later. While cal is high each bank is reset to VCMI and VOCM only while the
-other bank holds its op-amp in feedback. Before the first clock after
-enable p1 and every virtual-ground line stay on with both banks reset, so
-no plate floats in power-down. The comparator is strobed 61 to 90 ns into
-p1 and released with p1e.
-
 The ports are listed in the table below. DET and READY drive 10 fF in every
 testbench.
 
@@ -51,67 +41,82 @@ testbench.
 ## 2. Results
 
 The table below holds each row of the specification, its limit, the figure
-reached at each corner and the run that made it. Every figure is from the
-schematic (transistors with estimated wire loads), none from a layout or a
-model yet. The whole-macro figures at typ come from the `.ci/run` of this
-version on a clean clone, and the block figures from `signoff sim
-signoff/naktone.toml BENCH --corner CORNER -j 1` runs of it. Rows marked
-pending are listed in `signoff/pending` with their reasons.
+reached, the corner and the source of the figure. Every figure is from the
+schematic (transistors with estimated wire loads). The figures at typ of the
+tone, quiet, offset, idle and integrators benches come from the `.ci/run`
+of the first sign-off, whose circuit the macro still is, and the startup
+and stability figures from `signoff sim signoff/naktone.toml BENCH
+--corner CORNER -j 1` runs of the present benches, which take the bias cell
+and fail a bias that never starts. Rows marked pending are listed in
+`signoff/pending` with their reasons.
 
-| Row | Limit | typ | slow_cold | fast_hot | Run |
+| Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| detect_typ, detect | at least 1 trip per tone period | {DETECT} | not simulated (pending) | not simulated (pending) | tone |
-| quiet | 0 trips | {QUIET_TRIPS} | not simulated (pending) | not simulated (pending) | quiet |
-| calibration_time | at most 25 us | {CAL} | operating point fails (pending) | 11.50 us in a 16 us slice | tone |
-| bias_startup | at most 10 us | 0.084 us | 0.120 us | 0.075 us | startup |
-| residual_offset | at most 2 mV, 20 samples | 0.02 to 1.23 mV | | | offset |
-| phase_margin | at least 55 deg | 79.0 deg | 69.2 deg | 78.1 deg | stability |
-| stopband | at least 40 dB | not built (pending) | | | response |
-| gain_agreement | at most 1 dB | not built (pending) | | | tone |
-| active_current | at most 250 uA | {IACT} | | | tone |
-| powerdown_current | at most 200 nA | {IPD} | | | idle |
-| logic_bench, logic_reset | 0 | not built (pending) | | | logic |
-| flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | | | flow |
-| detect_30mv (stretch) | at least 1 trip per tone period | {DET30} | | | tone |
-| duty_current (stretch) | at most 5 uA | {IDUTY} | | | tone |
+| detect_typ | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
+| detect | at least 1 trip per tone period | 2 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+| quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
+| calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+| bias_startup | at most 10 us | 0.084 us, 0.120 us, 0.075 us | typ, slow_cold, fast_hot | schematic | startup |
+| residual_offset | at most 2 mV | 1.11 mV, worst of 20 samples | typ | schematic | offset |
+| phase_margin | at least 55 deg | 79.0 deg, 69.2 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
+| stopband | at least 40 dB | not built (pending) | every corner | model | response |
+| gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
+| active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
+| powerdown_current | at most 200 nA | 41.4 nA | typ | schematic | idle |
+| logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
+| flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
+| detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
+| duty_current (stretch) | at most 5 uA | 1.41 uA | typ | schematic | tone |
 
-The fast_hot figure is from a scratch run of the tone deck for 16 us, which
-covers enable, calibration and the first clocks of detection. In it, and in
-a 30 us run at typ, the bank lines kept their sequence and every trim bit
-followed its decision. At slow_cold the deck's operating point fails with
-the restored first-cut bias (design failure 14).
+The plot below is generated by `benches/plot_tone.py` from the tone bench's
+run at typ in `.ci/run` (schematic). It shows calibration ending with READY
+at 13.5 us of the run (11.5 us after enable) and, in the detection window,
+V3 held for each clock with DET high for two clocks of every tone period.
 
-The project's own rows cover the windows that the design reviews ask for.
-They are listed below in the same form.
+![Tone bench at typ](doc/plots/tone_typ.png)
 
-| Row | Limit | typ | slow_cold | fast_hot | Run |
+The held V3 samples in that window sit near 65 and 110 mV rather than at
+90 mV each, so the bench's tone phase, chosen from the ideal ladder, is
+about 15 degrees away from the worst sampling phase of the transistor
+filter. The tone bench therefore prints the V3 amplitude, its worst-phase
+sample (amplitude times cos 45 deg) and that sample's margin over the
+19 mV top of the threshold window, so the figure no longer depends on the
+phase. The tone and quiet runs also fail when a bank line leaves its
+sequence or a trim bit differs from the comparator's decision on its
+clock, and the quiet run fails when READY never rises.
+
+The project adds its own rows for the windows that the design review asks
+for. They are listed below in the same form. The integrators bench fails
+its operating point at slow_cold, so its rows are pending there.
+
+| Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| phase_gap | at least 10 ns | 15.5 ns | 20.7 ns | 12.6 ns | phases |
-| tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate |
-| trim_lsb | 1.1 to 1.9 mV, 20 samples at typ | 1.40 to 1.48 mV | | | offset |
-| trim_threshold | 11 to 19 mV, 20 samples at typ | 15.52 to 16.27 mV | | | offset |
-| residual_corners | at most 2 mV, 20 samples | 0.02 to 1.23 mV | up to 9.52 mV (pending) | up to 2.02 mV (pending) | offset |
-| bias_ok_level | at least 0.8 VDD, 100 samples | | 5 of 20 samples low (pending) | | bias_ok |
-| vocm_level | 0.57 to 0.63 V, 100 samples | | 0.535 to 0.547 V (pending) | | bias_ok |
-| bank_return_int2 | 0.999 to 1.001 | 1.0033 (pending) | operating point fails | 1.0058 (pending) | bankreturn |
-| bank_return_int3 | 0.9403 to 0.9421 | 0.9502 (pending) | operating point fails | 0.9610 (pending) | bankreturn |
-| virtual_ground, settling, loop_decay | 20 mV, 0.1%, 59.4 to 72.6 us | {INTEG} | operating point fails (pending) | not run | integrators |
-| macro_cpu | at most 2.3 CPU s per us | {CPU} (pending) | | | tone |
+| trim_lsb | 1.1 to 1.9 mV | 1.07 to 1.49 mV (pending) | typ | schematic | offset |
+| residual_corners | at most 2 mV, 20 samples | up to 4.98 mV, 2.02 mV (pending) | slow_cold, fast_hot | schematic | offset, outside sign-off |
+| bias_ok_level | at least 0.8 VDD, 100 samples | low in 5 of 20 samples (pending) | slow_cold | schematic | bias_ok |
+| vocm_level | 0.57 to 0.63 V, 100 samples | 0.535 to 0.547 V over 20 samples (pending) | slow_cold | schematic | bias_ok |
+| macro_cpu | at most 2.3 CPU s per us | 15.7 (pending) | typ | schematic | tone |
+| trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
+| phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
+| tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
+| virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV | typ, fast_hot | schematic | integrators |
+| bank_equation | at most 0.5% | 0.95%, 98% (pending) | typ, fast_hot | schematic | integrators |
+| settling | at most 0.1% | 0.000%, 0.26% (pending) | typ, fast_hot | schematic | integrators |
+| loop_decay | 59.4 to 72.6 us | 74.1 us (pending), 79.9 us (pending) | typ, fast_hot | schematic | integrators |
 
-The residual offset at slow_cold and fast_hot comes from offset runs of the
-first-cut comparator outside sign-off: 9.52 mV in one of two samples with
-the present simulator settings at slow_cold, and 2.02 mV in one of 16 at
-fast_hot with the first cut's settings. The same runs gave an LSB of 1.20
-to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot, which still
-follows the pair's I/gm. The bias rows are from the first-cut bias, which
-was restored after the second bias cell stopped two whole-macro runs
-(design failure 24). The bank-return figures
-at fast_hot come from the bench before the virtual-ground lines were made
-to close after the output-side lines.
+The mismatch rows take their 20 samples at typ in sign-off. Separate runs of
+the offset bench at the other corners, outside sign-off, gave an LSB of 1.59
+to 1.73 mV, a threshold of 17.7 to 18.5 mV and a residual of up to 2.02 mV
+(one sample) at fast_hot over 19 samples. At slow_cold 5 of 20 samples and
+at fast_hot 1 sample stopped with a time step too small.
 
-The tone bench also prints the V3 amplitude and its worst-phase sample,
-amplitude times cos 45 deg, with its margin over the 19 mV top of the
-threshold window: {V3}.
+Other figures of the same runs at typ: the offset before trim spans -3.1
+to +2.1 mV over 20 samples, the centre gain of the transistors over 200 to
+260 us is 7.8 dB with the sampled V3 against the input amplitude, the
+op-amps draw about 40 uA each, and the phase generator draws 5.4 uA with
+its loads. The duty-cycled current assumes one 262 us burst, calibration
+included, in every 26.2 ms, with the power-down current of the same run in
+between.
 
 ## 3. Setting up and running
 
@@ -119,14 +124,15 @@ Two commands set up a fresh machine and run the work:
 
 | Command | What it does |
 |---|---|
-| `make typ` | builds the netlists and logic, then runs every bench at the typical corner side by side, one core each, and prints each row |
-| `bash .ci/run` | installs the packages, builds everything and runs `make test` (pytest, then `signoff run signoff/naktone.toml`) |
+| `make typ` | builds the netlists and logic, then runs every bench at the typical corner and prints each row |
+| `bash .ci/run` | installs the Python packages, builds everything and runs `make test` (pytest, then `signoff run signoff/naktone.toml`) |
 
-`make corners` runs every bench at the three corners of the locked limits,
-the whole-macro benches included, and `make crossings` runs each block's
-shortest bench at the crossings (section 5). `make layout` and `make
-response` stop with a message, because the drawn integrator and the filter
-model are not built yet.
+`make typ` runs the benches side by side, one core each. `make corners`
+runs every bench at the three corners of the locked limits, the
+whole-macro benches included, and `make crossings` runs each block's
+shortest bench at the crossings (section 5). `make layout` and `make response` stop
+with a message, because the drawn integrator and the filter model are not
+built yet.
 
 The project needs the `signoff` tool, which judges every row of the
 specification from the benches, with ngspice 45 (OSDI and d_cosim), xschem,
@@ -137,49 +143,50 @@ missing. The last line of a `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the
 pending list in `signoff/pending`.
 
-Every run sets three simulator options in the sign-off configuration.
-ngspice's default charge tolerance of 10 fC is more than a standard cell's
-internal node holds, so its step control could not see a flip-flop switch
-and long steps landed cells in their other state (design failure 8). The
-runs use 0.01 fC, gear integration (the trapezoidal rule stepped the bank
-counter on both edges) and 1 Tohm from every node to ground, because the
-OSDI transistor models take no gmin. No deck carries breakpoints.
-
 ## 4. Run times
 
-The whole-macro transient of 262 us dominates the run time. The figures
-below are CPU seconds per simulated microsecond from scratch runs of the
-tone deck with `rusage all`, 16 us (30 us at typ) from power-down through
-calibration.
+The whole-macro transient of 262 us dominates the run time. Its deck holds
+about 760 PSP transistors, and each time point costs about 11 to 17 ms. The
+phase generator needs steps under about 1 ns for 50 ns after each clock
+edge, so the benches place breakpoints there and let the steps grow in
+between. The figures below are CPU seconds per simulated microsecond.
 
-| Corner | CPU s per us | Time points per us |
+| Corner | CPU s per us | Run |
 |---|---|---|
-| typ | 25.7, 30 us slice while a CI run loaded the machine | 1,212 |
-| slow_cold | 23.7, with the withdrawn second bias cell, because the operating point fails with the first-cut bias | 1,135 |
-| fast_hot | 19.3 | 1,123 |
+| typ | 15.7 | tone bench, 262 us, in `.ci/run` |
+| slow_cold | not measured: the transient operating point fails at -40 C | 12.5 us slice of the tone deck |
+| fast_hot | 13.3 | 12.5 us slice of the tone deck |
 
 The plan's budget is 10 CPU minutes per whole-macro run, about 2.3 CPU
-seconds per microsecond, and it is missed by a factor of about ten. Each
-switching event of the phase generator and the switched-capacitor network
-costs 50 to 200 time points once the cells' nodes are resolved, and there
-are about ten such events in every clock. Sign-off therefore simulates the
-macro at typ only, and `make corners` runs the other corners. {CI_TIME}
+seconds per microsecond. It is missed by about a factor of five at typ,
+because the phase generator's cells see many short steps around each
+edge and the kit's transistor model is costly per point (the design review's
+DR-8). Sign-off therefore simulates the macro at typ only. The wall time of
+a whole `.ci/run` on a clean clone on this 8-core machine was 71.5 minutes
+(4293 s), of which the whole-macro runs at typ took about 70.
+
+Where the breakpoints come from is now known: ngspice's charge tolerance
+of 10 fC is more than a standard cell's internal node holds, so its step
+control never sees a flip-flop switch (design failure 17). A race-free
+phase generator run with a tolerance of 0.01 fC and no breakpoints cost
+19 to 26 CPU seconds per microsecond and stopped in three of six long runs
+(design failure 18), so it is not in the macro yet.
 
 ## 5. Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings
 that the corners leave out: fast and hot at 1.08 V, slow and hot at 1.08 V,
 and passives against transistors (ss at -40 C with bcs passives, ff at 85 C
-with wcs passives, from `crossings/naktone_crossings.toml`). The results of
-one run of this version are below, and every figure met its row.
+with wcs passives, from `crossings/naktone_crossings.toml`). The figures of
+one run of the present bias, op-amp and transmission gate are below, and
+each met its row.
 
 | Bench, figure | ff 85 C 1.08 V | ss 85 C 1.08 V | ss -40 C bcs | ff 85 C wcs |
 |---|---|---|---|---|
 | startup, settle_us | 0.107 | 0.114 | 0.109 | 0.063 |
 | stability, pm_deg (worse loop) | 76.4 | 76.7 | 66.5 | 81.2 |
 | tgate, ron_max_kohm | 0.557 | 2.45 | 16.58 | 0.283 |
-| phases, gap_min_ns | 12.96 | 20.00 | 14.96 | 17.90 |
-| offset, bankreturn | not run (pending) | not run (pending) | not run (pending) | not run (pending) |
+| phases, offset | not run (pending) | not run (pending) | not run (pending) | not run (pending) |
 
 ## 6. Files
 
@@ -195,4 +202,4 @@ The sources are laid out as follows.
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `crossings/` | the configuration of the crossing corners, outside CI |
 | `tests/` | unit tests of the measurement code, and planted faults |
-| `doc/` | design review table, design failures and plots |
+| `doc/` | design review table and design failures |
