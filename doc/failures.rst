@@ -184,9 +184,11 @@ virtual-ground switches and an idle-bank reset was built and run with the
 0.01 fC charge tolerance and no breakpoints. Its own bench met every
 window at the three corners and four crossings (gap at least 12.6 ns, no
 line or reset overlap). Whole-macro runs then cost 19 to 26 CPU seconds per
-microsecond, and three of six runs of 262 us stopped with a time step too
-small on a clock edge at 39, 53 and 58 us, two of them naming the bias and
-one with no device named. Restoring the XSPICE default trtol of 1 made
+microsecond, and three of the six runs of 262 us that were started stopped
+with a time step too small on a clock edge at 39, 53 and 58 us, two of
+them naming the second bias cell (item 19) and one, with the first-cut
+bias, naming no device. The other three were stopped by hand after 120 to
+150 us without a fault. Restoring the XSPICE default trtol of 1 made
 them 1.7 times slower. Cause: not found. Fix: none yet, so the macro keeps
 the first cut's phase generator and breakpoint windows, and the run-time
 row macro_cpu stays pending.
