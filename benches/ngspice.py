@@ -19,11 +19,16 @@ def environment(name):
     return value
 
 
+def write_spiceinit(workdir):
+    """Load the kit's OSDI models in every ngspice started in workdir."""
+    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    (pathlib.Path(workdir) / ".spiceinit").write_text("".join("osdi '%s'\n" % (models / lib) for lib in OSDI))
+
+
 def run(workdir, name, text):
     """Write NAME.sp in workdir, run it in batch mode and keep NAME.log."""
     workdir = pathlib.Path(workdir)
-    models = pathlib.Path(environment("PDK_ROOT")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    (workdir / ".spiceinit").write_text("".join("osdi '%s'\n" % (models / lib) for lib in OSDI))
+    write_spiceinit(workdir)
     (workdir / (name + ".sp")).write_text(text)
     result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

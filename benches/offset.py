@@ -10,6 +10,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -207,9 +208,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # models and the wrapper with the project root filled in
-    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi = [pdk / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    (workdir / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    ngspice.write_spiceinit(workdir)
     wrapper = (ROOT / "spice" / "search_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (workdir / "search_cosim.spice").write_text(wrapper)
     deck = workdir / "offset.sp"

@@ -17,6 +17,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import loopgain  # noqa: E402
+import ngspice  # noqa: E402
 
 # ---------------------------------------------------------------- settings
 TONES_MHZ = [0.5, 1, 1.5, 2, 2.5, 3, 3.5, 4, 4.5, 5, 5.5, 6, 7, 8, 10, 12, 15, 20]
@@ -281,9 +282,7 @@ def main():
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    osdi = [pdk / name for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    (workdir / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    ngspice.write_spiceinit(workdir)
 
     deck, data = write_deck(workdir, header, netlist, vdd)
     if data.exists():
