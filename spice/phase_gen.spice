@@ -11,7 +11,11 @@ Xgclk    gclk gclk_int vdd vss                        sg13g2_buf_1   ; 20 fF off
 Xstart   started started_n gclk_int vdd en vdd vss   sg13g2_dfrbp_1
 
 * phase requests
-Xreq1    p1_int p2_late gclk_int vdd vss              sg13g2_nor2b_1
+* p1 is held high while EN is low, so that in power-down every branch plate
+* sits on an input, VCMI or VOCM instead of floating between open switches.
+Xenn     en_n en vdd vss                              sg13g2_inv_1
+Xreq1    p1_req p2_late gclk_int vdd vss              sg13g2_nor2b_1
+Xpdp1    p1_int p1_req en_n vdd vss                   sg13g2_or2_1
 Xreq2    p2_int gclk_int started_n p1_late vdd vss    sg13g2_nor3_1
 
 * early phases
@@ -68,8 +72,10 @@ Xdeca0   a0_n c0_n c1_n lines_on vdd vss              sg13g2_nand3_1
 Xdecb0   b0_n c0 c1_n lines_on vdd vss                sg13g2_nand3_1
 Xdeca1   a1_n c0 c1 lines_on vdd vss                  sg13g2_nand3_1
 Xdecb1   b1_n c0_n c1 lines_on vdd vss                sg13g2_nand3_1
-Xlinea0  a0 a0_n vdd vss                              sg13g2_inv_2   ; 80 fF in 0.3 ns
-Xlineb0  b0 b0_n vdd vss                              sg13g2_inv_2
+* The straight lines of both banks stay on while EN is low, for the same
+* reason as p1: the bank plates then follow VCMI and the op-amp outputs.
+Xlinea0  a0 a0_n en vdd vss                           sg13g2_nand2_2 ; 80 fF in 0.3 ns
+Xlineb0  b0 b0_n en vdd vss                           sg13g2_nand2_2
 Xlinea1  a1 a1_n vdd vss                              sg13g2_inv_2
 Xlineb1  b1 b1_n vdd vss                              sg13g2_inv_2
 Xlinea0b a0b a0 vdd vss                               sg13g2_inv_2

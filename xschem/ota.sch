@@ -164,6 +164,28 @@ C {lab_pin.sym} 180 800 0 0 {name=l86 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 220 830 0 0 {name=l87 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l88 sig_type=std_logic lab=vss}
 T {minimum pull-down} 240 850 0 0 0.15 0.15 {}
+T {output hold in power-down} 800 850 0 0 0.15 0.15 {}
+T {input hold in power-down} 1200 850 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 800 0 0 {name=MPDIP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 770 0 0 {name=l209 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 1180 800 0 0 {name=l210 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1220 830 0 0 {name=l211 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 800 0 0 {name=MPDIN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 770 0 0 {name=l213 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 1380 800 0 0 {name=l214 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1420 830 0 0 {name=l215 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1420 800 0 0 {name=l216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=MPDOP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 0 {name=l201 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 780 800 0 0 {name=l202 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 830 0 0 {name=l203 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 800 0 0 {name=l204 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 800 0 0 {name=MPDON l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 770 0 0 {name=l205 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 980 800 0 0 {name=l206 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1020 830 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l208 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=MPDXN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 0 {name=l89 sig_type=std_logic lab=x1n}
 C {lab_pin.sym} 380 800 0 0 {name=l90 sig_type=std_logic lab=enb}
