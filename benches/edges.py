@@ -206,6 +206,9 @@ STARTUP = ["ib_ramp10", "ib_ramp100", "ib_toggle", "vdd_ramp10", "vdd_ramp100",
 PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0b",
           "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
 
+# lines high in power-down: p1 and the straight bank lines hold every plate
+POWER_DOWN_HIGH = {"p1", "p1e", "a0", "b0", "p2b", "a1b", "b1b"}
+
 
 # startup limits
 ENABLED_BEFORE_US = 1.0
@@ -288,8 +291,11 @@ def phases(path, cycles=4):
     idle = -mean_between(time, wave["i_dut"], time[0] + 0.1 * (start - time[0]), start - 0.05 * (start - time[0]))
     before = start - 0.05 * (start - time[0])
     wrong = [name for name in PHASES[3:-1]
-             if is_high(time, wave[name], level, before) != name.endswith("b")]
-    keep = time >= start
+             if is_high(time, wave[name], level, before) != (name in POWER_DOWN_HIGH)]
+
+    # The held lines fall together at enable, while cal still resets the
+    # banks, so the running checks start at the first gated clock.
+    keep = time >= first_crossing(time, wave["gclk"], level, "rise", start)
     time = time[keep]
     wave = {name: signal[keep] for name, signal in wave.items()}
 

@@ -232,3 +232,54 @@ that leave them floating during the decision. A trim by charge injection
 on sampled gate nodes gave 0.52 mV on the same draw and an LSB of 1.23 to
 1.54 mV over five samples at the three corners, but its offset bench still
 misreads the first trial after the search, so it is not in the macro.
+
+22. Operating point at slow_cold
+--------------------------------
+
+The whole-macro deck failed its operating point at slow_cold: gmin and
+source stepping failed and the node voltages became NaN. Taking the deck
+apart showed two causes. In power-down every phase and bank line was low,
+so the branch and bank plates and the virtual grounds hung between open
+switches, and the co-simulated search starts with cal low until its first
+event, so the bank reset did not hold the virtual grounds either. With
+those fixed, stack nodes inside the standard cells, between two off
+transistors, were still left with nothing but sub-femtoampere leakage at
+-40 C. Fix: p1, p1e and the straight bank lines a0 and b0 are held high
+while EN is low, each op-amp pulls its inputs and outputs to VSS in
+power-down, the strobe is gated by the start flop, and the whole-macro
+deck sets rshunt to 1 TOhm, because the OSDI models carry no gmin for the
+stack nodes. The quiet deck at slow_cold then found its operating point.
+Holding p1 brought a new hazard: its fall at enable opened a window that
+clocked the bank-line counter 3 ns after EN released the counter's reset,
+and the phases bench saw the lines start with bank B. The counter is now
+released by the start flop, after that window.
+
+23. Charge tolerance and whole-macro cost
+-----------------------------------------
+
+A 14 us run of the race-free phase generator of item 18 (charge tolerance
+0.01 fC) took 1241 time points per microsecond, 29% of attempted steps
+rejected and 4 ms per Newton iteration, 87% of it in device evaluation.
+The points sit in 1 ns windows after each logic event, with steps of 3 to
+5 ps throughout the window, because the charge tolerance of 0.01 fC acts
+on every device charge. Six-microsecond runs with a looser tolerance cost
+144 s at 0.01 fC, 116 s at 0.1 fC and 96 s at 1 fC, because the Newton
+iterations per point rose as the points fell, and the default of 10 fC
+stopped with a time step too small at 3.5 us. A lone toggle flop and a
+divider of two latches on non-overlapping phases (40 ns apart, sharp
+edges) were then run at each tolerance with trtol of 1 and 7: at 1 fC and
+10 fC the flop toggled on both edges or stuck, and the latch divider
+missed or doubled a toggle in some runs. Only 0.01 fC was right in every
+case. A PSP model compiled here from the kit's Verilog-A was no faster.
+So the kit's models need the tight tolerance wherever a flip-flop or latch
+is simulated, and the cost per microsecond stays near 15 CPU seconds for
+this transistor count. This is the third recorded attempt at macro_cpu,
+after items 9 and 18.
+
+24. Whole-macro run at fast_hot
+-------------------------------
+
+With the first-cut netlist (before item 22), the 30 mVpp tone run at
+fast_hot stopped with a time step too small at 136.0 us, 26 ns after a
+rising clock edge, where the phases change. The cause is not found. The
+breakpoint windows of item 8 cover the first 50 ns after each clock edge.

@@ -60,11 +60,13 @@ Xgap2f   p2_late late2_n vdd vss                      sg13g2_inv_1
 * line and clocks the Gray counter, so a line never changes in a phase.
 * The first window only sets banked, which gives a0 to the first p2.
 Xwindow  window p1 mid1 vdd vss                       sg13g2_nor2b_1
-Xbanked  banked banked_n window vdd en vdd vss        sg13g2_dfrbp_1
+* The counter is released by started, not EN, because p1 falls at enable
+* and the window that follows would clock it just after an EN release.
+Xbanked  banked banked_n window vdd started vdd vss   sg13g2_dfrbp_1
 Xnext0   next0 c0 c1_n banked vdd vss                 sg13g2_mux2_1
 Xnext1   next1 c1 c0 banked vdd vss                   sg13g2_mux2_1
-Xstate0  c0 c0_n window next0 en vdd vss              sg13g2_dfrbp_1
-Xstate1  c1 c1_n window next1 en vdd vss              sg13g2_dfrbp_1
+Xstate0  c0 c0_n window next0 started vdd vss         sg13g2_dfrbp_1
+Xstate1  c1 c1_n window next1 started vdd vss         sg13g2_dfrbp_1
 Xlines   lines_on window banked vdd vss               sg13g2_nor2b_1
 
 * bank line decode
@@ -87,6 +89,8 @@ Xlineb1b b1b b1 vdd vss                               sg13g2_inv_2
 Xstrobe  strobe_n p1b p1b p1b p1b vdd vss             sg13g2_nor4_1
 Xstrobec vdd strobe_n vdd vdd sg13_lv_pmos w=4u l=3u ng=1 m=1  ; 12 um2, 2.4 ns after p1
 Xstrobeb strobe_ready strobe_n vdd vss                sg13g2_buf_1
-Xckc     ckc p1e strobe_ready vdd vss                 sg13g2_and2_1
+* started keeps the strobe low in power-down, where p1 is held high
+Xckcn    ckc_n p1e strobe_ready started vdd vss       sg13g2_nand3_1
+Xckc     ckc ckc_n vdd vss                            sg13g2_inv_1
 
 .ends
