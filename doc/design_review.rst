@@ -252,7 +252,10 @@ are listed below.
      - The cause of the breakpoints is the step control's charge
        tolerance (design failure 17). The race-free phase generator
        without breakpoints cost more and stopped in long runs (design
-       failure 18).
+       failure 18). A sweep of the charge tolerance showed that the kit's
+       flip-flops and latches need 0.01 fC to switch correctly, which
+       holds the step near 4 ps for a nanosecond after every logic event
+       (design failure 23, the third recorded attempt).
      - Own row macro_cpu, pending at 15.7 CPU s per us. The tone and
        quiet runs now check that the bank lines keep their sequence and
        that every trim bit follows its decision.
@@ -279,3 +282,13 @@ clock, the strobe falling with integrator3's bank release and a DAC reset
 of the wrong polarity). Each was mended in that build and shown on its
 benches, and none is in the macro, for the reasons of design failures 18,
 19 and 21.
+
+Two of the review's findings on power-down were later built into the first
+cut's macro: p1, p1e and the straight bank lines are held high while EN is
+low, each op-amp pulls its inputs and outputs to VSS, and the strobe and
+the bank-line counter wait for the start flop (RV-3). With these and a
+1 TOhm rshunt for the standard cells' stack nodes, the whole-macro
+operating point converges at slow_cold (RV-4, design failure 22). The
+transient at slow_cold then stopped with a time step too small 51 ns after
+a clock edge at 38 us, just past the breakpoint windows of the first-cut
+phase generator.

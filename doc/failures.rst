@@ -276,10 +276,16 @@ is simulated, and the cost per microsecond stays near 15 CPU seconds for
 this transistor count. This is the third recorded attempt at macro_cpu,
 after items 9 and 18.
 
-24. Whole-macro run at fast_hot
--------------------------------
+24. Whole-macro runs at slow_cold and fast_hot
+----------------------------------------------
 
-With the first-cut netlist (before item 22), the 30 mVpp tone run at
-fast_hot stopped with a time step too small at 136.0 us, 26 ns after a
-rising clock edge, where the phases change. The cause is not found. The
-breakpoint windows of item 8 cover the first 50 ns after each clock edge.
+With the netlist before item 22, the 30 mVpp tone run at fast_hot stopped
+with a time step too small at 136.0 us, 26 ns after a rising clock edge,
+where the phases change. With the power-down holds of item 22 (strobe
+not yet gated), the operating point at slow_cold converged, but the tone
+and quiet runs there stopped with a time step too small at 38.05 us,
+51 ns after a rising clock edge. At slow_cold p1 rises 37 ns after the
+clock edge against 22 ns at typ, so the comparator's strobe and decision
+fall at the end of the 50 ns breakpoint windows of item 8. Cause: the
+first-cut phase generator still depends on those windows. Fix: none yet.
+The whole macro stays signed off at typ only.

@@ -313,7 +313,8 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     assert edges.main(["edges.py", "nothing"]) == 2
 
 
-def test_phases_figures(tmp_path):
+def phases_values(tmp_path, held_until):
+    """Figures of a three-clock phase train, lines held high until held_until."""
     time = np.linspace(0, 820 * NS, 82001)
     starts = 200 * NS * np.arange(4)
 
@@ -323,8 +324,7 @@ def test_phases_figures(tmp_path):
     p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
     p1e, p2e = train(20 * NS, 108 * NS), train(122 * NS, 202 * NS)
     lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
-    # p1, p1e, a0 and b0 are held high until enable
-    held = 1.2 * (time < 5 * NS)
+    held = 1.2 * (time < held_until)
     p1, p1e = np.maximum(p1, held), np.maximum(p1e, held)
     lines[0], lines[1] = np.maximum(lines[0], held), np.maximum(lines[1], held)
     columns = {
@@ -335,7 +335,12 @@ def test_phases_figures(tmp_path):
         "b1b": 1.2 - lines[3], "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
-    values = dict(edges.phases(str(path), cycles=3))
+    return dict(edges.phases(str(path), cycles=3))
+
+
+def test_phases_figures(tmp_path):
+    # p1, p1e, a0 and b0 are held high until enable
+    values = phases_values(tmp_path, 5 * NS)
     assert values["gap_min_ns"] == pytest.approx(12, abs=0.02)
     assert values["gap_max_ns"] == pytest.approx(15, abs=0.02)
     assert values["early_ns"] == pytest.approx(2, abs=0.02)
@@ -352,23 +357,6 @@ def test_phases_figures(tmp_path):
 
 
 def test_phases_power_down_all_low_counts(tmp_path):
-    time = np.linspace(0, 820 * NS, 82001)
-    starts = 200 * NS * np.arange(4)
-
-    def train(rise, fall):
-        return pulses(time, sorted([at + rise for at in starts] + [at + fall for at in starts]))
-
-    p1, p2 = train(20 * NS, 110 * NS), train(122 * NS, 205 * NS)
-    lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
-    columns = {
-        "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
-        "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
-        "p1e": train(20 * NS, 108 * NS), "p2e": train(122 * NS, 202 * NS), "a0": lines[0],
-        "a0b": 1.2 - lines[0], "a1": lines[2], "a1b": 1.2 - lines[2], "b0": lines[1],
-        "b0b": 1.2 - lines[1], "b1": lines[3], "b1b": 1.2 - lines[3],
-        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
-    path = tmp_path / "phases.txt"
-    write_wrdata(path, time, [columns[name] for name in edges.PHASES])
-    values = dict(edges.phases(str(path), cycles=3))
+    values = phases_values(tmp_path, 0)
     # p1, p1b, p1e, a0, a0b, b0 and b0b in the wrong state
     assert values["idle_state_errors"] == 7

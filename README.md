@@ -153,8 +153,8 @@ between. The figures below are CPU seconds per simulated microsecond.
 
 | Corner | CPU s per us | Run |
 |---|---|---|
-| typ | 15.7 | tone bench, 262 us, in `.ci/run` |
-| slow_cold | not measured: the transient operating point fails at -40 C | 12.5 us slice of the tone deck |
+| typ | 13.5 | tone bench, 262 us, in the last `.ci/run` before the power-down holds |
+| slow_cold | not measured: the run stops with a time step too small at 38 us | tone and quiet benches in `make corners` |
 | fast_hot | 13.3 | 12.5 us slice of the tone deck |
 
 The plan's budget is 10 CPU minutes per whole-macro run, about 2.3 CPU
@@ -170,7 +170,21 @@ of 10 fC is more than a standard cell's internal node holds, so its step
 control never sees a flip-flop switch (design failure 17). A race-free
 phase generator run with a tolerance of 0.01 fC and no breakpoints cost
 19 to 26 CPU seconds per microsecond and stopped in three of six long runs
-(design failure 18), so it is not in the macro yet.
+(design failure 18), so it is not in the macro yet. Sweeping the tolerance
+showed why the tight value is needed: at 1 fC and 10 fC a lone flip-flop
+toggled twice or stuck, and even two latches on non-overlapping phases
+missed or doubled a toggle in some runs (design failure 23).
+
+The whole-macro operating point at slow_cold used to fail, because plates
+and virtual grounds floated between open switches in power-down. p1, p1e
+and the straight bank lines are now held high while EN is low, the op-amps
+pull their inputs and outputs to VSS, and the deck sets a 1 TOhm rshunt
+for the stack nodes inside the standard cells, which the OSDI models leave
+without gmin. The operating point now converges, but the slow_cold tone and
+quiet runs of `make corners` stopped with a time step too small at 38 us,
+51 ns after a clock edge and just past the breakpoint windows (design
+failure 24). The 30 mVpp tone run at fast_hot, on the netlist before these
+holds, stopped at 136 us.
 
 ## 5. Crossings
 
