@@ -54,7 +54,8 @@ typ: all
 
 corners: all
 	@NAKTONE_ALL_CORNERS=1 $(MAKE) --no-print-directory -O -j$(JOBS) \
-	    $(foreach corner,$(CORNERS),$(addprefix run-$(corner)-,$(BENCHES)))
+	    $(foreach corner,$(CORNERS),$(addprefix run-$(corner)-,$(BENCHES))) \
+	    run-slow_cold-slowbias
 
 run-%:
 	@stem=$*; corner=$$(echo $$stem | sed -E 's/^(typ|slow_cold|fast_hot)-.*/\1/'); \

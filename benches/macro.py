@@ -4,8 +4,9 @@
 # ----------------------------------------------------------------------------
 """Run the whole macro from enable for 260 us and print its figures.
 
-    python3 benches/macro.py tone     tone at the worst sampling phase
-    python3 benches/macro.py quiet    no tone, banks pre-charged to +-0.3 V
+    python3 benches/macro.py tone      tone at the worst sampling phase
+    python3 benches/macro.py quiet     no tone, banks pre-charged to +-0.3 V
+    python3 benches/macro.py slowbias  bias start-up slowed to its limit, run to READY
 """
 
 import os
@@ -24,6 +25,12 @@ CLOCK     = 1e-6
 F_TONE    = 250e3
 T_STOP    = T_ENABLE + T_WINDOW[1] + 0.5e-6
 DUTY      = 0.01
+
+# slowed bias start-up: 3.5 pF on the start-up node holds bias_ok back to
+# about 10.5 us after enable at slow_cold, the budget's limit
+SLOW_KICK_F    = 3.5e-12
+SLOW_STOP      = T_ENABLE + 27e-6
+SLOW_BIAS_MIN  = 9.5e-6
 
 MAX_STEP  = 20e-9
 
@@ -47,7 +54,7 @@ SIGNALS = [
     ("a0", "v(xdut.a0)"), ("b0", "v(xdut.b0)"), ("a1", "v(xdut.a1)"), ("b1", "v(xdut.b1)"),
     ("comp", "v(xdut.comp)"), ("cal", "v(xdut.cal)"),
     ("t0", "v(xdut.t0)"), ("t1", "v(xdut.t1)"), ("t2", "v(xdut.t2)"), ("t3", "v(xdut.t3)"),
-    ("t4", "v(xdut.t4)"),
+    ("t4", "v(xdut.t4)"), ("bias_ok", "v(xdut.bias_ok)"),
     ("plate_p", "v(xdut.xfilter.xint3.xbank.oap)"), ("plate_n", "v(xdut.xfilter.xint3.xbank.oan)"),
 ]
 SAVED = [vector for _, vector in SIGNALS]
@@ -112,22 +119,29 @@ def deck(kind, vdd, vin_pp, root):
         "cdet  det   0 10f",
         "cready ready 0 10f",
         "",
-        ngspice.clock_ticks(T_STOP),
+        ngspice.clock_ticks(stop_time(kind)),
     ]
     if kind == "quiet":
         lines += ["", "* banks pre-charged before enable"] + precharge_lines()
+    if kind == "slowbias":
+        lines += ["", "* bias start-up slowed to its limit",
+                  "cslow xdut.xbias.kick 0 %g" % SLOW_KICK_F]
     lines += [
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
         "save " + " ".join(SAVED),
-        "tran %g %g" % (MAX_STEP, T_STOP),
+        "tran %g %g" % (MAX_STEP, stop_time(kind)),
         "wrdata macro.txt " + " ".join(SAVED),
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def stop_time(kind):
+    return SLOW_STOP if kind == "slowbias" else T_STOP
 
 
 def run(kind):
@@ -137,9 +151,10 @@ def run(kind):
     vin_pp = float(os.environ.get("SIGNOFF_VIN_PP", "0.1"))
     ngspice.run(work, "macro", deck(kind, vdd, vin_pp, root))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print("cpu_s_per_us = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / (T_STOP * 1e6)))
+    stop = stop_time(kind)
+    print("cpu_s_per_us = %.2f" % ((cpu.ru_utime + cpu.ru_stime) / (stop * 1e6)))
     t, wave = load(work)
-    if t[-1] < T_STOP * 0.999:
+    if t[-1] < stop * 0.999:
         sys.exit("macro.py: the transient stopped at %g s" % t[-1])
     return t, wave, vdd, vin_pp
 
@@ -155,9 +170,30 @@ def load(work):
     return data[:, 0], wave
 
 
+def slow_start(t, wave, vdd):
+    """bias_ok and READY after enable, for a run whose bias start was slowed."""
+    level = 0.5 * vdd
+    t_en = detect.first_rise(t, wave["en"], level)
+    t_ok = detect.first_rise(t, wave["bias_ok"], level, after=t_en)
+    if t_ok - t_en < SLOW_BIAS_MIN:
+        raise detect.MeasureError("bias_ok rose %.2f us after enable, so the start-up was not "
+                                  "slowed to its limit" % ((t_ok - t_en) * 1e6))
+    t_ready = detect.first_rise(t, wave["ready"], level, after=t_ok)
+    return [("bias_ok_us", (t_ok - t_en) * 1e6), ("cal_done_us", (t_ready - t_en) * 1e6)]
+
+
 def figures(kind, t, wave, vdd, vin_pp):
     level = 0.5 * vdd
     t_en = detect.first_rise(t, wave["en"], level)
+    if kind == "slowbias":
+        search = detect.search_errors(t, wave["clk"], wave["cal"], wave["comp"],
+                                      [wave["t%d" % bit] for bit in range(5)], level, t_en)
+        print("search_bit_errors = %d" % search)
+        if search:
+            raise detect.MeasureError("the run's search bits are wrong")
+        for name, value in slow_start(t, wave, vdd):
+            print("%s = %.3f" % (name, value))
+        return
     start, stop = t_en + T_WINDOW[0], t_en + T_WINDOW[1]
 
     # the run's own logic: bank lines in order, search bits as decided
@@ -203,14 +239,15 @@ def figures(kind, t, wave, vdd, vin_pp):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tone", "quiet"):
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tone", "quiet", "slowbias"):
         sys.exit(__doc__)
     kind = sys.argv[1]
 
     # One whole-macro run takes about an hour of CPU time, so a sign-off run
     # simulates the macro at typ only. make corners sets NAKTONE_ALL_CORNERS.
+    # The slowed-bias run stops at READY and runs at every corner it is given.
     corner = ngspice.environment("SIGNOFF_CORNER")
-    if corner != "typ" and not os.environ.get("NAKTONE_ALL_CORNERS"):
+    if kind != "slowbias" and corner != "typ" and not os.environ.get("NAKTONE_ALL_CORNERS"):
         sys.exit("macro.py: whole-macro %s run not simulated at %s: it takes about an "
                  "hour of CPU time, so sign-off runs it at typ only (make corners runs "
                  "every corner)" % (kind, corner))
