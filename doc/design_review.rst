@@ -55,8 +55,11 @@ The findings are listed in the table below.
      - The calibration steps added to 27 us with the bias at its limit.
      - serious
      - The wait starts from a synchronised bias_ok.
-     - The tone bench prints cal_done_us (limit 25 us). The run with the
-       bias slowed to 10 us is pending. Result at typ (tone bench): 11.5 us, met. The other corners and the run with the bias slowed to 10 us are pending.
+     - The tone bench prints cal_done_us (limit 25 us): 11.5 us at typ in
+       sign-off and at fast_hot in make corners, met. The slowbias bench
+       holds bias_ok to 10.5 us at slow_cold: READY at 22.5 us, met (own
+       row slow_bias_ready). The whole-macro tone run at slow_cold is
+       pending.
    * - DR-5
      - Banks keep their charge through power-down, and the slowest pole
        needs 64 us to forget it.
