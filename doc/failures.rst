@@ -289,3 +289,15 @@ clock edge against 22 ns at typ, so the comparator's strobe and decision
 fall at the end of the 50 ns breakpoint windows of item 8. Cause: the
 first-cut phase generator still depends on those windows. Fix: none yet.
 The whole macro stays signed off at typ only.
+
+25. Integrator loop at slow_cold
+--------------------------------
+
+With the 1 TOhm rshunt of item 22 the integrators bench found its operating
+point at slow_cold, outside sign-off. The INT2-INT3 ring then decayed with
+a time constant of 388 us against the 66 us of its equations (74 us at typ
+and 80 us at fast_hot), and y[n] + y[n-2] missed the charge step by 0.81%.
+The loop is therefore much less damped at slow_cold than designed, which
+narrows the band and raises the centre gain there. The cause is not found
+yet. The bank-return bench of item 20 would separate the bank's return
+from the damping branch's charge.

@@ -99,7 +99,11 @@ clock, and the quiet run fails when READY never rises.
 
 The project adds its own rows for the windows that the design review asks
 for. They are listed below in the same form. The integrators bench fails
-its operating point at slow_cold, so its rows are pending there.
+its operating point at slow_cold in sign-off. The same deck with the 1 TOhm
+rshunt of the whole-macro deck ran there outside sign-off (`signoff sim
+signoff/naktone.toml integrators --corner slow_cold -j 1` on a copy, 32
+minutes), and those figures are marked below. It stays out of sign-off
+because it would add half an hour of CPU time to CI.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -112,10 +116,10 @@ its operating point at slow_cold, so its rows are pending there.
 | trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
-| virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV | typ, fast_hot | schematic | integrators |
-| bank_equation | at most 0.5% | 0.95%, 98% (pending) | typ, fast_hot | schematic | integrators |
-| settling | at most 0.1% | 0.000%, 0.26% (pending) | typ, fast_hot | schematic | integrators |
-| loop_decay | 59.4 to 72.6 us | 74.1 us (pending), 79.9 us (pending) | typ, fast_hot | schematic | integrators |
+| virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV; 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| bank_equation | at most 0.5% | 0.95%, 98%; 0.81% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| settling | at most 0.1% | 0.000%, 0.26%; 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| loop_decay | 59.4 to 72.6 us | 74.1 us, 79.9 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 
 The slowbias bench runs the whole macro at slow_cold from enable to READY
 with 3.5 pF added on the bias start-up node, which holds bias_ok back to
