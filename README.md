@@ -100,9 +100,9 @@ clock, and the quiet run fails when READY never rises.
 The project adds its own rows for the windows that the design review asks
 for. They are listed below in the same form. The integrators bench fails
 its operating point at slow_cold in sign-off. The same deck with the 1 TOhm
-rshunt of the whole-macro deck ran there outside sign-off (`signoff sim
-signoff/naktone.toml integrators --corner slow_cold -j 1` on a copy, 32
-minutes), and those figures are marked below. It stays out of sign-off
+rshunt of the whole-macro deck added to its options ran there outside
+sign-off (`signoff sim signoff/naktone.toml integrators --corner slow_cold
+-j 1`, 32 minutes), and those figures are marked below. It stays out of sign-off
 because it would add half an hour of CPU time to CI.
 
 | Row | Limit | Figure | Corner | Source | Run |
