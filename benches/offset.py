@@ -87,7 +87,7 @@ xmt3  t3  t3_s  bt3  sel vdd 0 sg13g2_mux2_1
 xmt4  t4  t4_s  bt4  sel vdd 0 sg13g2_mux2_1
 
 * device under test
-xdut inp inn vocm ck cal thr t0 t1 t2 t3 t4 out vdd 0 comparator
+xdut inp inn vocm ck cal thr t0 t1 t2 t3 t4 vdd out vdd 0 comparator
 
 .end
 """

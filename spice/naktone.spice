@@ -18,7 +18,7 @@ xfilter inp inn v3p v3n ib1 ib2 ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
 + a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd vss filter
 
 * comparator with trim
-xcomp v3p v3n vocm ckc cal thr t0 t1 t2 t3 t4 comp vdd vss comparator
+xcomp v3p v3n vocm ckc cal thr t0 t1 t2 t3 t4 en comp vdd vss comparator
 
 * offset search and DET gating
 xsearch gclk en bias_ok comp cal calb thr t0 t1 t2 t3 t4 ready det vdd vss search

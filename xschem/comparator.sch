@@ -17,6 +17,7 @@ C {ipin.sym} -600 -210 0 0 {name=p8 lab=t1}
 C {ipin.sym} -600 -180 0 0 {name=p9 lab=t2}
 C {ipin.sym} -600 -150 0 0 {name=p10 lab=t3}
 C {ipin.sym} -600 -120 0 0 {name=p11 lab=t4}
+C {ipin.sym} -600 -105 0 0 {name=p15 lab=en}
 C {opin.sym} -560 -90 0 0 {name=p12 lab=out}
 C {iopin.sym} -600 -60 0 0 {name=p13 lab=vdd}
 C {iopin.sym} -600 -30 0 0 {name=p14 lab=vss}
@@ -125,6 +126,22 @@ C {lab_pin.sym} 1820 -30 0 0 {name=lMl8d lab=nand2}
 C {lab_pin.sym} 1780 0 0 0 {name=lMl8g lab=out}
 C {lab_pin.sym} 1820 30 0 0 {name=lMl8s lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=lMl8b lab=vss}
+T {output held low in power-down, because a symmetric start left the output latch at mid-rail} 2000 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mpd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=lMpdd lab=out}
+C {lab_pin.sym} 1980 0 0 0 {name=lMpdg lab=enb}
+C {lab_pin.sym} 2020 30 0 0 {name=lMpds lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=lMpdb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=Mie2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 0 {name=lMie2s lab=vdd}
+C {lab_pin.sym} 2180 -100 0 0 {name=lMie2g lab=en}
+C {lab_pin.sym} 2220 -70 0 0 {name=lMie2d lab=enb}
+C {lab_pin.sym} 2220 -100 0 0 {name=lMie2b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mie1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=lMie1d lab=enb}
+C {lab_pin.sym} 2180 0 0 0 {name=lMie1g lab=en}
+C {lab_pin.sym} 2220 30 0 0 {name=lMie1s lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=lMie1b lab=vss}
 
 T {input switches, cal=1 shorts both gates to vocm} 0 300 0 0 0.3 0.3 {}
 T {transmission gates: sized at slow_cold, where both halves are near threshold at vocm} 0 340 0 0 0.2 0.2 {}
