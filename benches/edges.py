@@ -81,11 +81,14 @@ def phase_gaps(time, first, second, level):
     return np.array(gaps)
 
 
-def early_leads(time, early, late, level):
-    """Lead of each fall of early before the matching fall of late, negative if it falls after."""
+def early_leads(time, early, late, level, early_level=None):
+    """Lead of each fall of early before the matching fall of late, negative if it falls after.
+
+    early_level, if given, is where the fall of early is taken instead of level.
+    """
     late_rises = crossings(time, late, level, "rise")
     late_falls = crossings(time, late, level, "fall")
-    early_falls = crossings(time, early, level, "fall")
+    early_falls = crossings(time, early, level if early_level is None else early_level, "fall")
     leads = []
     for fall in late_falls:
         opened = late_rises[late_rises < fall]
@@ -204,10 +207,10 @@ STARTUP = ["ib_ramp10", "ib_ramp100", "ib_toggle", "vdd_ramp10", "vdd_ramp100",
            "vcmi_toggle", "vocm_toggle"]
 
 PHASES = ["vdd", "en", "gclk", "p1", "p1b", "p2", "p2b", "p1e", "p2e", "a0", "a0b",
-          "a1", "a1b", "b0", "b0b", "b1", "b1b", "ckc", "i_dut"]
+          "a1", "a1b", "b0", "b0b", "b1", "b1b", "a0e", "a1e", "b0e", "b1e", "ckc", "i_dut"]
 
 # lines high in power-down: p1 and the straight bank lines hold every plate
-POWER_DOWN_HIGH = {"p1", "p1e", "a0", "b0", "p2b", "a1b", "b1b"}
+POWER_DOWN_HIGH = {"p1", "p1e", "a0", "b0", "p2b", "a1b", "b1b", "a0e", "b0e"}
 
 
 # startup limits
@@ -315,6 +318,31 @@ def phases(path, cycles=4):
             if (p2_rises > rise).any()]
     if not lead:
         raise MeasureError("no bank line rises before a p2")
+
+    # early virtual-ground lines
+    # The lead is taken from the early line below 0.3 V, where its nMOS is
+    # off, to the bank line below VDD - 0.1 V, where the gates start to open.
+    early = {name: wave[name + "e"] for name in lines}
+    vdd = 2 * level
+    released = [name for name in lines if len(crossings(time, lines[name], level, "fall"))]
+    if not released:
+        raise MeasureError("no bank line falls")
+    vg_lead = np.concatenate([early_leads(time, early[name], lines[name], vdd - 0.1, early_level=0.3)
+                              for name in released])
+    vg_after = np.concatenate([early_leads(time, wave["p1e"], early[name], level) for name in released])
+    # The early line that serves a p2 must have risen before it, so the lead
+    # is taken from the latest early rise before the middle of each p2.
+    early_rises = np.sort(np.concatenate([crossings(time, signal, level, "rise")
+                                          for signal in early.values()]))
+    p2_falls = crossings(time, wave["p2"], level, "fall")
+    vg_rise = []
+    for rise in p2_rises:
+        later = p2_falls[p2_falls > rise]
+        before = early_rises[early_rises < (0.5 * (rise + later[0]) if len(later) else time[-1])]
+        if len(before):
+            vg_rise.append(rise - before[-1])
+    if not vg_rise:
+        raise MeasureError("no early line rises before a p2")
     period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
     stop = first + cycles * period
     return [("gap_min_ns", gaps.min() * 1e9),
@@ -324,6 +352,10 @@ def phases(path, cycles=4):
             ("bank_lead_ns", min(lead) * 1e9),
             ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
             ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
+            ("vg_lead_ns", vg_lead.min() * 1e9),
+            ("vg_after_p1e_ns", vg_after.min() * 1e9),
+            ("vg_rise_lead_ns", min(vg_rise) * 1e9),
+            ("vg_state_errors", bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
             ("ckc_delay_ns", min(strobe) * 1e9),
             ("ckc_lead_ns", strobe_end.min() * 1e9),
             ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),

@@ -42,7 +42,8 @@ vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
 xbcal  cal  cals vddb 0 sg13g2_buf_4
 xical  calb cals vddb 0 sg13g2_inv_4
 xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
-xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd 0 phase_gen
+xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
++      a0e a1e b0e b1e ckc vdd 0 phase_gen
 * next-stage sampling branches on a held virtual ground
 vload  vgl  0 0.35
 """
@@ -58,7 +59,7 @@ rxn    xnd  xn 1k
 rzp    vocm zp 1k
 rzn    vocm zn 1k
 xint   xp xn zp zn outp outn ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator2
++      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator2
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 xld2   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 .control
@@ -75,9 +76,9 @@ LOOP_RUN = """
 rzp    vocm zp 1k
 rzn    vocm zn 1k
 xint2  zp zn v3p v3n i2p i2n ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator2
++      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator2
 xint3  i2p i2n v3p v3n ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
-+      a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd 0 integrator3
++      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator3
 xld1   i2p i2n vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
 .ic v(xint3.xbank.oap)=0.45 v(xint3.xbank.oan)=0.15
 .control

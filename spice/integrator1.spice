@@ -5,13 +5,13 @@
 * without delay, so the termination cannot leave the poles on the unit circle.
 
 .subckt integrator1 inp inn fbp fbn outp outn ib vcmi vocm p1 p1b p2 p2b p1e p2e
-+ a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd vss
++ a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd vss
 
 * op-amp: inverting input on vgp, which faces outp through the bank
 xamp vgn vgp outp outn ib vocm p1 p1b p2 p2b en vdd vss ota
 
 * feedback banks, 32 units
-xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b cal calb vdd vss
+xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb vdd vss
 + bank units=32
 
 * input branch, 8 units: four times the termination for 6 dB at the centre

@@ -6,11 +6,11 @@
 * the product +k*k*z^-2/(1+z^-2)^2 that the band-pass mapping needs.
 
 .subckt integrator2 v1p v1n v3p v3n outp outn ib vcmi vocm p1 p1b p2 p2b p1e p2e
-+ a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd vss
++ a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd vss
 
 xamp vgn vgp outp outn ib vocm p1 p1b p2 p2b en vdd vss ota
 
-xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b cal calb vdd vss
+xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb vdd vss
 + bank units=32
 
 * coupling from V1 and V3, 2 units each

@@ -4,11 +4,11 @@
 * V3(1+d) = -V3[n-2] + 4/32 I2[n-1], with d = 2/32 taken without delay.
 
 .subckt integrator3 inp inn outp outn ib vcmi vocm p1 p1b p2 p2b p1e p2e
-+ a0 a0b a1 a1b b0 b0b b1 b1b cal calb en vdd vss
++ a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd vss
 
 xamp vgn vgp outp outn ib vocm p1 p1b p2 p2b en vdd vss ota
 
-xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b cal calb vdd vss
+xbank vgp vgn outp outn vcmi a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb vdd vss
 + bank units=32
 
 * coupling from I2, 4 units

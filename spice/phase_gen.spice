@@ -3,7 +3,8 @@
 * Gated two-phase clock, bank lines and comparator strobe
 * ----------------------------------------------------------------------
 
-.subckt phase_gen clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b ckc vdd vss
+.subckt phase_gen clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
++ a0e a1e b0e b1e ckc vdd vss
 
 * clock gate
 Xgate    gclk_int clk en vdd vss                      sg13g2_lgcp_1
@@ -84,6 +85,24 @@ Xlinea0b a0b a0 vdd vss                               sg13g2_inv_2
 Xlineb0b b0b b0 vdd vss                               sg13g2_inv_2
 Xlinea1b a1b a1 vdd vss                               sg13g2_inv_2
 Xlineb1b b1b b1 vdd vss                               sg13g2_inv_2
+
+* early virtual-ground lines
+* The bank's virtual-ground nMOS must open before its output gates, whose
+* channel charge follows the output. vg_hold is cleared once p1e has
+* fallen while p1 is still high, and the latch holds it low through the
+* fall of the bank lines, because a gate released by p1's fall glitched
+* high while the lines fell. The fall of mid1, where the next line rises,
+* sets it again. p2e was too late for that, since p2 follows it within
+* 0.3 ns on its rising edge. EN low sets it, so a0e and b0e follow the
+* held lines in power-down.
+Xvgclr   vg_clear p1e p1 vdd vss                      sg13g2_nor2b_1
+Xvgset   vg_set mid1 vdd vss                          sg13g2_inv_1
+Xvghold  vg_hold vg_clear vg_hold_n vdd vss           sg13g2_nor2_1
+Xvgholdn vg_hold_n vg_set vg_hold en_n vdd vss        sg13g2_nor3_1
+Xlinea0e a0e a0 vg_hold vdd vss                       sg13g2_and2_1  ; six 1 um gates
+Xlinea1e a1e a1 vg_hold vdd vss                       sg13g2_and2_1
+Xlineb0e b0e b0 vg_hold vdd vss                       sg13g2_and2_1
+Xlineb1e b1e b1 vg_hold vdd vss                       sg13g2_and2_1
 
 * comparator strobe
 Xstrobe  strobe_n p1b p1b p1b p1b vdd vss             sg13g2_nor4_1

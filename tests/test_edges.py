@@ -100,6 +100,14 @@ def test_phase_gaps_none_found():
         edges.phase_gaps(TIME, np.zeros_like(TIME), np.zeros_like(TIME), 0.6)
 
 
+def test_early_leads_own_level():
+    late = pulses(TIME, [10 * NS, 100 * NS])
+    early = pulses(TIME, [10 * NS, 98 * NS], slope=1 * NS)
+    # early crosses 0.3 V 0.25 ns after its mid-point, late crosses 1.1 V 0.042 ns before
+    lead = edges.early_leads(TIME, early, late, 1.1, early_level=0.3)
+    assert lead == pytest.approx([1.708 * NS], abs=0.005 * NS)
+
+
 def test_early_leads_both_signs():
     late = pulses(TIME, [10 * NS, 100 * NS, 200 * NS, 300 * NS])
     early = pulses(TIME, [10 * NS, 98 * NS, 200 * NS, 303 * NS])
@@ -313,7 +321,7 @@ def test_main_fails_without_data(tmp_path, monkeypatch):
     assert edges.main(["edges.py", "nothing"]) == 2
 
 
-def phases_values(tmp_path, held_until):
+def phases_values(tmp_path, held_until, early_fall=309 * NS, early_rise=120 * NS):
     """Figures of a three-clock phase train, lines held high until held_until."""
     time = np.linspace(0, 820 * NS, 82001)
     starts = 200 * NS * np.arange(4)
@@ -326,13 +334,16 @@ def phases_values(tmp_path, held_until):
     lines = [pulses(time, [118 * NS + 200 * NS * k, 313 * NS + 200 * NS * k]) for k in range(4)]
     held = 1.2 * (time < held_until)
     p1, p1e = np.maximum(p1, held), np.maximum(p1e, held)
+    early = [pulses(time, [early_rise + 200 * NS * k, early_fall + 200 * NS * k]) for k in range(4)]
     lines[0], lines[1] = np.maximum(lines[0], held), np.maximum(lines[1], held)
+    early[0], early[1] = np.maximum(early[0], held), np.maximum(early[1], held)
     columns = {
         "vdd": np.full_like(time, 1.2), "en": pulses(time, [5 * NS]),
         "gclk": train(20 * NS, 120 * NS), "p1": p1, "p1b": 1.2 - p1, "p2": p2, "p2b": 1.2 - p2,
         "p1e": p1e, "p2e": p2e, "a0": lines[0], "a0b": 1.2 - lines[0], "a1": lines[2],
         "a1b": 1.2 - lines[2], "b0": lines[1], "b0b": 1.2 - lines[1], "b1": lines[3],
-        "b1b": 1.2 - lines[3], "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
+        "b1b": 1.2 - lines[3], "a0e": early[0], "a1e": early[2], "b0e": early[1], "b1e": early[3],
+        "ckc": train(22.5 * NS, 108.1 * NS), "i_dut": np.full_like(time, -5e-6)}
     path = tmp_path / "phases.txt"
     write_wrdata(path, time, [columns[name] for name in edges.PHASES])
     return dict(edges.phases(str(path), cycles=3))
@@ -354,9 +365,31 @@ def test_phases_figures(tmp_path):
     assert values["i_idle_na"] == pytest.approx(5000, rel=0.001)
     assert values["min_pulse_ns"] == pytest.approx(83, abs=0.02)
     assert values["idle_state_errors"] == 0
+    # early line below 0.3 V at 309.025 ns, bank line below 1.1 V at 312.958 ns
+    assert values["vg_lead_ns"] == pytest.approx(3.93, abs=0.02)
+    assert values["vg_after_p1e_ns"] == pytest.approx(1, abs=0.02)
+    assert values["vg_rise_lead_ns"] == pytest.approx(2, abs=0.02)
+    assert values["vg_state_errors"] == 0
 
 
 def test_phases_power_down_all_low_counts(tmp_path):
     values = phases_values(tmp_path, 0)
-    # p1, p1b, p1e, a0, a0b, b0 and b0b in the wrong state
-    assert values["idle_state_errors"] == 7
+    # p1, p1b, p1e, a0, a0b, b0, b0b, a0e and b0e in the wrong state
+    assert values["idle_state_errors"] == 9
+
+
+def test_phases_late_early_line_is_negative(tmp_path):
+    # early lines fall 1 ns after their bank lines and 6 ns after p1e
+    values = phases_values(tmp_path, 5 * NS, early_fall=314 * NS)
+    assert values["vg_lead_ns"] == pytest.approx(-1.07, abs=0.02)
+    assert values["vg_after_p1e_ns"] == pytest.approx(6, abs=0.02)
+
+
+def test_phases_early_line_before_p1e_is_negative(tmp_path):
+    values = phases_values(tmp_path, 5 * NS, early_fall=306 * NS)
+    assert values["vg_after_p1e_ns"] == pytest.approx(-2, abs=0.02)
+
+
+def test_phases_early_line_after_p2_is_negative(tmp_path):
+    values = phases_values(tmp_path, 5 * NS, early_rise=125 * NS)
+    assert values["vg_rise_lead_ns"] == pytest.approx(-3, abs=0.02)
