@@ -35,8 +35,9 @@ EXPECTED = {"int2": 1.0, "int3": 32 / 34}
 LINES = ["a0", "b0", "a1", "b1"]
 EARLY = ["a0e", "b0e", "a1e", "b1e"]
 
-# Options and time-step guard as in the integrators bench: at the default
-# trtol the first clock edge stopped with a time step too small on clk.
+# The options and the time-step guard follow the integrators bench, because
+# at the default trtol the first clock edge stopped with a time step too
+# small on clk.
 COMMON = """
 .options method=gear trtol=1
 vsup   vdd  0 {vdd}
