@@ -37,9 +37,11 @@ EARLY = ["a0e", "b0e", "a1e", "b1e"]
 
 # The options and the time-step guard follow the integrators bench, because
 # at the default trtol the first clock edge stopped with a time step too
-# small on clk.
+# small on clk. Nodes inside off series stacks float at slow_cold and stall
+# the operating point, so a 1 TOhm shunt on every node settles them, as in
+# the phases bench and the whole-macro deck.
 COMMON = """
-.options method=gear trtol=1
+.options method=gear trtol=1 rshunt=1e12
 vsup   vdd  0 {vdd}
 vbench vddb 0 {vdd}
 vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
