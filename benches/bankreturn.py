@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import detect, edges, ngspice  # noqa: E402
+from benches import detect, edges, integrators, ngspice  # noqa: E402
 
 LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
           "spice/integrator2.spice", "spice/integrator3.spice"]
@@ -42,19 +42,7 @@ EARLY = ["a0e", "b0e", "a1e", "b1e"]
 # the phases bench and the whole-macro deck.
 COMMON = """
 .options method=gear trtol=1 rshunt=1e12
-vsup   vdd  0 {vdd}
-vbench vddb 0 {vdd}
-vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
-xbclk  clk  clks vddb 0 sg13g2_buf_4
-ven    ens  0 pwl(0 0 {t_enable} 0 {t_enable_edge} {vdd})
-xben   en   ens vddb 0 sg13g2_buf_1
-vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
-xbcal  cal  cals vddb 0 sg13g2_buf_4
-xical  calb cals vddb 0 sg13g2_inv_4
-xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
-xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
-+      a0e a1e b0e b1e ckc vdd 0 phase_gen
-
+""" + integrators.SETUP + """
 * burst through 1 kOhm around vocm, steps in the middle of p1
 exp    zps  0 vocm 0 1
 vzp    zpd  zps pwl({burst})

@@ -30,9 +30,12 @@ CLOCK = 1e-6
 
 # Runs at the default trtol of 7 stopped with a time step too small at the
 # p2 edge after 20 to 95 us, as the whole-macro runs did.
-COMMON = """
+OPTIONS = """
 .options method=gear trtol=1
-vsup   vdd  0 {vdd}
+"""
+
+# supplies, clock, enable, cal, bias and phases, shared with the bank-return bench
+SETUP = """vsup   vdd  0 {vdd}
 vbench vddb 0 {vdd}
 vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 xbclk  clk  clks vddb 0 sg13g2_buf_4
@@ -44,6 +47,9 @@ xical  calb cals vddb 0 sg13g2_inv_4
 xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
 xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
 +      a0e a1e b0e b1e ckc vdd 0 phase_gen
+"""
+
+COMMON = OPTIONS + SETUP + """
 * next-stage sampling branches on a held virtual ground
 vload  vgl  0 0.35
 """

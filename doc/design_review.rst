@@ -183,10 +183,14 @@ are listed below.
        equations.
      - serious
      - Early lines for the virtual-ground switches (design failure 20),
-       not in the macro.
-     - Bank-return runs: 1.0044 and 0.9561 at typ against 1.000 and
-       0.9412 with the first-cut lines, 0.99975 and 0.94096 with early
-       lines in a scratch run. Pending.
+       now in the macro: a latch cleared once p1e has fallen while p1 is
+       high, and set at the fall of mid1, gates each bank line for the
+       virtual-ground nMOS.
+     - Bankreturn bench, own rows bank_return_int2 and bank_return_int3:
+       0.99975, 0.99967 and 0.99972 for integrator2 and 0.94101, 0.94108
+       and 0.94099 for integrator3 at typ, fast_hot and slow_cold, met.
+       The macro's centre gain with the early lines is not yet measured
+       by a whole tone run (pending).
    * - LR-4
      - The trim step follows the StrongARM pair's I/gm over the corners.
      - serious

@@ -216,8 +216,13 @@ every bank line falls at once, so the output-side transmission gates open
 while the virtual-ground nMOS of the released bank is still closed, and
 their output-dependent charge goes into the bank and the virtual ground.
 Early lines for the virtual-ground switches gave 0.99975 and 0.94096 in a
-scratch run, but they need the race-free phase generator of item 18, so
-the macro does not have them yet.
+scratch run. Fix: early lines are now in the first-cut phase generator. A
+latch cleared once p1e has fallen while p1 is high, and set at the fall of
+mid1, gates each bank line for the virtual-ground nMOS. Integrator2
+returns 0.99975, 0.99967 and 0.99972 and integrator3 0.94101, 0.94108 and
+0.94099 at typ, fast_hot and slow_cold (bankreturn bench). A latch set by
+p2e let the early line rise 0.18 ns after p2, because p2 follows p2e
+closely on its rising edge.
 
 21. First-cut trim at slow_cold
 -------------------------------

@@ -43,11 +43,14 @@ testbench.
 The table below holds each row of the specification, its limit, the figure
 reached, the corner and the source of the figure. Every figure is from the
 schematic (transistors with estimated wire loads). The figures at typ of the
-tone, quiet, offset, idle and integrators benches come from the `.ci/run`
-of the first sign-off, whose circuit the macro still is, and the startup
-and stability figures from `signoff sim signoff/naktone.toml BENCH
---corner CORNER -j 1` runs of the present benches, which take the bias cell
-and fail a bias that never starts. Rows marked pending are listed in
+tone, quiet and integrators benches come from the last `.ci/run` before
+the power-down holds, the early virtual-ground lines and the comparator's
+power-down state (section 4 and design failures 20 and 22), and the
+offset, idle, phases, bankreturn and slowbias figures from `signoff sim
+signoff/naktone.toml BENCH --corner CORNER -j 1` runs of this version. The
+startup and stability figures come from such runs of the previous version.
+The op-amp has since gained four small power-down pull-downs, and those two
+benches were not rerun outside CI. Rows marked pending are listed in
 `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Corner | Source | Run |
@@ -62,7 +65,7 @@ and fail a bias that never starts. Rows marked pending are listed in
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
 | active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
-| powerdown_current | at most 200 nA | 41.4 nA | typ | schematic | idle |
+| powerdown_current | at most 200 nA | 55.9 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
 | detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
@@ -114,12 +117,23 @@ because it would add half an hour of CPU time to CI.
 | macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
 | slow_bias_ready | at most 25 us | 22.5 us, with bias_ok 10.5 us after enable | slow_cold | schematic | slowbias |
 | trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
+| bank_return_int2 | 0.999 to 1.001 | 0.99975, 0.99972, 0.99967 | typ, slow_cold, fast_hot | schematic | bankreturn |
+| bank_return_int3 | 0.94026 to 0.94214 | 0.94101, 0.94099, 0.94108 | typ, slow_cold, fast_hot | schematic | bankreturn |
+| vg_line_lead | at least 1.0 ns | 2.88 ns, 4.66 ns, 1.91 ns | typ, slow_cold, fast_hot | schematic | phases |
+| vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.30 ns, 0.54 and 5.11 ns, 0.22 and 2.39 ns | typ, slow_cold, fast_hot | schematic | phases |
+| vg_line_errors | 0 | 0 | typ, slow_cold, fast_hot | schematic | phases |
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
 | virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV; 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 | bank_equation | at most 0.5% | 0.95%, 98%; 0.81% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 | settling | at most 0.1% | 0.000%, 0.26%; 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 | loop_decay | 59.4 to 72.6 us | 74.1 us, 79.9 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+
+The bankreturn bench runs integrator2 and integrator3 alone, each with
+its real bias, phases and next-stage branches, resets the banks, charges
+them with a four-clock burst and reads the held output for ten clocks. The
+ratio of each held sample to the one two clocks before must be 1 for
+integrator2 and 32/34 for integrator3 within 0.1%.
 
 The slowbias bench runs the whole macro at slow_cold from enable to READY
 with 3.5 pF added on the bias start-up node, which holds bias_ok back to
