@@ -68,7 +68,7 @@ xint3  zp zn outp outn ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
 +      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator3
 * INT2 feedback branch, 2 units, and the comparator at trim code 0
 xld1   outp outn vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=2
-xcomp  outp outn vocm ckc cal 0 0 0 0 0 0 comp vdd 0 comparator
+xcomp  outp outn vocm ckc cal 0 0 0 0 0 0 en comp vdd 0 comparator
 """
 
 CONTROL = """
