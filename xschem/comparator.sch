@@ -126,22 +126,6 @@ C {lab_pin.sym} 1820 -30 0 0 {name=lMl8d lab=nand2}
 C {lab_pin.sym} 1780 0 0 0 {name=lMl8g lab=out}
 C {lab_pin.sym} 1820 30 0 0 {name=lMl8s lab=vss}
 C {lab_pin.sym} 1820 0 0 0 {name=lMl8b lab=vss}
-T {output held low in power-down, because a symmetric start left the output latch at mid-rail} 2000 60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mpd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 0 {name=lMpdd lab=out}
-C {lab_pin.sym} 1980 0 0 0 {name=lMpdg lab=enb}
-C {lab_pin.sym} 2020 30 0 0 {name=lMpds lab=vss}
-C {lab_pin.sym} 2020 0 0 0 {name=lMpdb lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=Mie2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -130 0 0 {name=lMie2s lab=vdd}
-C {lab_pin.sym} 2180 -100 0 0 {name=lMie2g lab=en}
-C {lab_pin.sym} 2220 -70 0 0 {name=lMie2d lab=enb}
-C {lab_pin.sym} 2220 -100 0 0 {name=lMie2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mie1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=lMie1d lab=enb}
-C {lab_pin.sym} 2180 0 0 0 {name=lMie1g lab=en}
-C {lab_pin.sym} 2220 30 0 0 {name=lMie1s lab=vss}
-C {lab_pin.sym} 2220 0 0 0 {name=lMie1b lab=vss}
 
 T {input switches, cal=1 shorts both gates to vocm} 0 300 0 0 0.3 0.3 {}
 T {transmission gates: sized at slow_cold, where both halves are near threshold at vocm} 0 340 0 0 0.2 0.2 {}
@@ -365,3 +349,19 @@ C {lab_pin.sym} 2150 1450 0 0 {name=lCxpm lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2300 1420 0 0 {name=Cxn model=cap_cmim w=1.14u l=17.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1390 0 0 {name=lCxnp lab=xn}
 C {lab_pin.sym} 2300 1450 0 0 {name=lCxnm lab=vss}
+T {output held low in power-down, because a symmetric start left the output latch at mid-rail} 2000 60 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mpd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 0 {name=lMpdd lab=out}
+C {lab_pin.sym} 1980 0 0 0 {name=lMpdg lab=enb}
+C {lab_pin.sym} 2020 30 0 0 {name=lMpds lab=vss}
+C {lab_pin.sym} 2020 0 0 0 {name=lMpdb lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -100 0 0 {name=Mie2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2220 -130 0 0 {name=lMie2s lab=vdd}
+C {lab_pin.sym} 2180 -100 0 0 {name=lMie2g lab=en}
+C {lab_pin.sym} 2220 -70 0 0 {name=lMie2d lab=enb}
+C {lab_pin.sym} 2220 -100 0 0 {name=lMie2b lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 0 0 0 {name=Mie1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2220 -30 0 0 {name=lMie1d lab=enb}
+C {lab_pin.sym} 2180 0 0 0 {name=lMie1g lab=en}
+C {lab_pin.sym} 2220 30 0 0 {name=lMie1s lab=vss}
+C {lab_pin.sym} 2220 0 0 0 {name=lMie1b lab=vss}
