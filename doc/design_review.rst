@@ -189,8 +189,9 @@ are listed below.
      - Bankreturn bench, own rows bank_return_int2 and bank_return_int3:
        0.99975, 0.99967 and 0.99972 for integrator2 and 0.94101, 0.94108
        and 0.94099 for integrator3 at typ, fast_hot and slow_cold, met.
-       The macro's centre gain with the early lines is not yet measured
-       by a whole tone run (pending).
+       The transistors' centre gain with the early lines is 5.94 dB at
+       typ in the tone run of the last .ci/run, met at typ; the other
+       corners are pending with the whole macro.
    * - LR-4
      - The trim step follows the StrongARM pair's I/gm over the corners.
      - serious
