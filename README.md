@@ -65,7 +65,7 @@ benches were not rerun outside CI. Rows marked pending are listed in
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
 | active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
-| powerdown_current | at most 200 nA | 55.9 nA | typ | schematic | idle |
+| powerdown_current | at most 200 nA | 56.8 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
 | detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
