@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/naktone.toml
-BENCHES    := tone quiet startup stability offset idle integrators phases tgate bias_ok
+BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases tgate bias_ok
 CORNERS    := typ slow_cold fast_hot
 JOBS       ?= $(shell nproc)
 
@@ -73,11 +73,16 @@ crossings: all
 	@$(MAKE) --no-print-directory -O -j$(JOBS) -k \
 	    $(foreach cross,$(CROSSINGS),$(addprefix cross-$(cross)+,$(CROSS_BENCHES)))
 
-# cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter
+# cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter. The
+# benches whose rows are all mismatch rows take a few samples.
+CROSS_SAMPLED := bias_ok offset
+CROSS_SAMPLES := 5
+
 cross-%:
 	@stem='$*'; corner=$${stem%%+*}; rest=$${stem#*+}; at=$${rest%%+*}; bench=$${rest#*+}; \
 	[ "$$at" = kit ] && set -- || set -- --at "$${at/\~/=}"; \
-	signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples 0 "$$@" \
+	case " $(CROSS_SAMPLED) " in *" $$bench "*) samples=$(CROSS_SAMPLES);; *) samples=0;; esac; \
+	signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples $$samples "$$@" \
 	    --out build/signoff/cross-$$corner-$${at/\~/-}-$$bench
 
 layout:

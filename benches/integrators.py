@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# integrators.py   bank equation, virtual ground and loop decay
+# integrators.py   settling, virtual ground and loop decay
 # ----------------------------------------------------------------------------
 """Two transients of the integrators with the real bias and phases.
 
 The first drives integrator2 alone with a constant input over three pol
-periods. Every clock must add k*x to -y[n-2], the virtual-ground common mode
-must return to VCMI after every bank reconnection, and the step must have
-settled at the end of p2. The second joins integrator2 and integrator3 with
-no input, starts from a charged bank, and fits the decay of the ring.
+periods. The virtual-ground common mode must return to VCMI after every
+bank reconnection, and the step must have settled at the end of p2. The
+second joins integrator2 and integrator3 with no input, starts from a
+charged bank, and fits the decay of the ring. The return of a charged bank
+alone is the bank-return bench's figure.
 """
 
 import os
@@ -118,11 +119,8 @@ def bank_figures(data, vdd):
     held = ends + 0.3e-6                                # middle of the next p1
     y_end, y_held = detect.sample(t, y, ends), detect.sample(t, y, held)
     step = K_NOMINAL * X_DIFF
-    # the sampled branch is non-inverting: y[n] = -y[n-2] + k*x
-    bank = np.abs(y_held[2:] + y_held[:-2] - step) / step * 100
     settle = np.abs(y_end - y_held) / step * 100
     common = np.abs(detect.sample(t, cm, ends)) * 1e3
-    print("bank_error_pct = %.3f" % bank.max())
     print("settle_error_pct = %.3f" % settle.max())
     print("vg_cm_error_mv = %.2f" % common.max())
 

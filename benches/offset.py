@@ -34,7 +34,9 @@ DECK = """\
 .include {search}
 * XSPICE tightens trtol to 1, which stalls the step at slow_cold clock edges,
 * while 7 moves slow_cold trip points by several mV. 3 is stable at all three.
-.option method=gear reltol=1e-4 xtrtol=3
+* At reltol 1e-4 the step grew past 1 ns through the latch's regeneration and
+* then collapsed in about one sample in twenty.
+.option method=gear reltol=1e-5 xtrtol=3
 
 * supply, references and inputs
 vdd  vdd  0 {{vdd}}

@@ -42,7 +42,7 @@ The findings are listed in the table below.
        stays on the virtual ground and the MIM bottom plate on the output.
      - The integrators bench runs integrator2 over three pol periods and
        prints vg_cm_error_mv (limit 20 mV) and bank_error_pct (limit
-       0.5%). Results (integrators bench): the common mode returns within 12.9 mV of VCMI at typ and 15.9 mV at fast_hot, met. The bank equation holds within 0.95% at typ and misses by 98% at fast_hot, so the row is pending. The bench's operating point fails at slow_cold.
+       0.5%). Results (integrators bench): the common mode returns within 12.9 mV of VCMI at typ and 15.9 mV at fast_hot, met. The bank equation holds within 0.95% at typ and misses by 98% at fast_hot, so the row is pending. That figure was later replaced by the bank-return rows (LR-13). The bench's operating point fails at slow_cold.
    * - DR-3
      - The trim LSB and the threshold follow the comparator's I/gm, from
        0.7 mV at slow_cold to 2.8 mV at fast_hot.
@@ -197,9 +197,10 @@ are listed below.
      - serious
      - A trim by charge injection on sampled gate nodes, not in the macro
        (design failure 21).
-     - Offset bench outside sign-off with the first-cut comparator: LSB
-       1.20 to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot.
-       Pending.
+     - Offset bench, 20 samples a corner: LSB 1.40 to 1.48 mV at typ,
+       1.20 to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot;
+       threshold 17.7 to 19.3 mV at fast_hot and 19.3 to 19.8 mV at ff
+       with wcs passives (make crossings, 5 samples). Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious
@@ -247,13 +248,21 @@ are listed below.
      - The residual offset is not gated at slow_cold and fast_hot.
      - serious
      - Own row residual_corners over 20 samples at every corner.
-     - Pending: up to 4.98 mV at slow_cold and 2.02 mV at fast_hot
-       outside sign-off (design failure 21).
+     - Pending. The offset bench at reltol 1e-5 finished all 20 samples
+       at each corner (design failure 27): worst residual 1.23 mV at typ,
+       9.52 mV at slow_cold (10 of 20 over 2 mV) and 2.02 mV at fast_hot
+       (1 of 20). At typ, 18 of the 19 samples that also finished at
+       xtrtol 1 gave the same residual, and sample 20 differs by
+       0.125 mV, more than the 0.1 mV asked, by one bisection step.
    * - LR-13
      - The bank-equation figure cannot see the -z^-2 return.
      - minor
-     - A bank-return bench was built with the race-free phase generator.
-     - Not in the macro's benches yet. Pending.
+     - A bank-return bench was built with the race-free phase generator,
+       and its rows bank_return_int2 and bank_return_int3 replace the
+       bank_equation row, whose figure is no longer printed.
+     - bankreturn bench in sign-off: 0.99975, 0.99972, 0.99967 (integrator2)
+       and 0.94101, 0.94099, 0.94108 (integrator3) at typ, slow_cold and
+       fast_hot, met.
    * - LR-14
      - The whole-macro run costs an hour of CPU behind breakpoints.
      - serious

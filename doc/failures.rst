@@ -319,3 +319,23 @@ offset samples at typ stopped with a time step too small at 14.3 us and
 one read 2.02 mV. The devices now stand at the end of the netlist, so
 every earlier device keeps its draw. The samples that stop are still to be
 fixed at their cause (residual_corners).
+
+27. Offset samples stopping in the latch's regeneration
+-------------------------------------------------------
+
+After item 26, sample 9 at typ stopped with a time step too small at
+15.81 us, 8.5 ns after a rising edge of the trial clock, where ngspice
+named the node VOCM. A dump of the comparator's nodes showed that the step
+had grown to 1.2 to 1.7 ns while the latch regenerated, so that each step
+moved the outputs by about 0.15 V, and the next step found no Newton
+solution at any size. The circuit did nothing unusual there: the inputs
+sat at their trial levels, the off calibration switches near zero
+drain-source voltage, and the trim switches were turning off as XP and XN
+fell through 0.6 V. Each perturbation tried let this sample finish with the
+same residual of 0.5156 mV: reltol 1e-5, a 5 ns step limit, xtrtol 1, or
+the bench's 2 pF on VOCM removed. xtrtol 1 alone moved the failure to
+sample 2, so the step control was too loose through the regeneration.
+Fix: the offset bench runs at reltol 1e-5. All 20 samples then finished
+at typ, slow_cold and fast_hot. At typ, 16 of the 19 samples that finished
+at 1e-4 kept their residual and three moved by up to 0.125 mV, and 18 of
+the 19 that finished at xtrtol 1 gave the same residual as at 1e-5.

@@ -60,7 +60,7 @@ benches were not rerun outside CI. Rows marked pending are listed in
 | quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
 | calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 | bias_startup | at most 10 us | 0.084 us, 0.120 us, 0.075 us | typ, slow_cold, fast_hot | schematic | startup |
-| residual_offset | at most 2 mV | 1.11 mV, worst of 20 samples | typ | schematic | offset |
+| residual_offset | at most 2 mV | 1.23 mV, worst of 20 samples | typ | schematic | offset |
 | phase_margin | at least 55 deg | 79.0 deg, 69.2 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
@@ -125,12 +125,12 @@ because it would add half an hour of CPU time to CI.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| trim_lsb | 1.1 to 1.9 mV | 1.07 to 1.49 mV (pending) | typ | schematic | offset |
-| residual_corners | at most 2 mV, 20 samples | up to 4.98 mV, 2.02 mV (pending) | slow_cold, fast_hot | schematic | offset, outside sign-off |
+| residual_corners | at most 2 mV, 20 samples | 1.23 mV, 9.52 mV (10 of 20 over), 2.02 mV (1 of 20 over) (pending) | typ, slow_cold, fast_hot | schematic | offset |
 | bias_ok_level | at least 0.8 VDD, 100 samples | low in 5 of 20 samples (pending) | slow_cold | schematic | bias_ok |
 | vocm_level | 0.57 to 0.63 V, 100 samples | 0.535 to 0.547 V over 20 samples (pending) | slow_cold | schematic | bias_ok |
 | macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
 | slow_bias_ready | at most 25 us | 22.5 us, with bias_ok 10.5 us after enable | slow_cold | schematic | slowbias |
+| trim_lsb | 1.1 to 1.9 mV | 1.40 to 1.48 mV | typ | schematic | offset |
 | trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
 | bank_return_int2 | 0.999 to 1.001 | 0.99975, 0.99972, 0.99967 | typ, slow_cold, fast_hot | schematic | bankreturn |
 | bank_return_int3 | 0.94026 to 0.94214 | 0.94101, 0.94099, 0.94108 | typ, slow_cold, fast_hot | schematic | bankreturn |
@@ -140,7 +140,6 @@ because it would add half an hour of CPU time to CI.
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
 | virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV; 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
-| bank_equation | at most 0.5% | 0.95%, 98%; 0.81% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 | settling | at most 0.1% | 0.000%, 0.26%; 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 | loop_decay | 59.4 to 72.6 us | 74.1 us, 79.9 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 
@@ -156,11 +155,14 @@ with 3.5 pF added on the bias start-up node, which holds bias_ok back to
 after enable (`signoff sim signoff/naktone.toml slowbias --corner slow_cold
 -j 1`, 21.2 CPU s per us over 29 us).
 
-The mismatch rows take their 20 samples at typ in sign-off. Separate runs of
-the offset bench at the other corners, outside sign-off, gave an LSB of 1.59
-to 1.73 mV, a threshold of 17.7 to 18.5 mV and a residual of up to 2.02 mV
-(one sample) at fast_hot over 19 samples. At slow_cold 5 of 20 samples and
-at fast_hot 1 sample stopped with a time step too small.
+The offset bench runs at a relative tolerance of 1e-5 (design failure 27),
+and every one of its 20 samples at each corner finished. The runs gave an
+LSB of 1.40 to 1.48 mV, 1.20 to 1.30 mV and 1.59 to 1.73 mV at typ,
+slow_cold and fast_hot, and a threshold of 15.5 to 16.3 mV, 13.3 to
+14.2 mV and 17.7 to 19.3 mV. The locked residual and trim rows take their
+samples at typ, where all are met. The residual at slow_cold is above
+2 mV in 10 of 20 samples, and the threshold at fast_hot is above 19 mV in
+one sample.
 
 Other figures of the same runs at typ: the offset before trim spans -3.1
 to +2.1 mV over 20 samples, the centre gain of the transistors over 200 to
@@ -243,16 +245,33 @@ holds, stopped at 136 us.
 `make crossings` runs each block's shortest bench once at the crossings
 that the corners leave out: fast and hot at 1.08 V, slow and hot at 1.08 V,
 and passives against transistors (ss at -40 C with bcs passives, ff at 85 C
-with wcs passives, from `crossings/naktone_crossings.toml`). The figures of
-one run of the present bias, op-amp and transmission gate are below, and
-each met its row.
+with wcs passives, from `crossings/naktone_crossings.toml`). The benches
+whose rows are all mismatch rows (bias_ok, offset) take 5 samples there,
+the others none. The figures of one run of each are below. The startup,
+stability and tgate runs are of the bias, op-amp and transmission gate
+before the early virtual-ground lines, and the phases, bias_ok and offset
+runs of the present netlist.
 
 | Bench, figure | ff 85 C 1.08 V | ss 85 C 1.08 V | ss -40 C bcs | ff 85 C wcs |
 |---|---|---|---|---|
 | startup, settle_us | 0.107 | 0.114 | 0.109 | 0.063 |
 | stability, pm_deg (worse loop) | 76.4 | 76.7 | 66.5 | 81.2 |
 | tgate, ron_max_kohm | 0.557 | 2.45 | 16.58 | 0.283 |
-| phases, offset | not run (pending) | not run (pending) | not run (pending) | not run (pending) |
+| phases, gap_min_ns | 18.4 | 29.6 | 31.1 | 13.2 |
+| phases, vg_line_lead_ns | 2.71 | 4.50 | 4.66 | 1.91 |
+| phases, vg_line_errors | 0 | 0 | 0 | 0 |
+| bias_ok, bias_ok_ratio (lowest of 5) | 1.00 | 1.00 | 0.00, 2 of 5 low (missed) | 1.00 |
+| bias_ok, vocm_v | 0.535 to 0.541 (missed) | 0.535 to 0.542 (missed) | 0.535 to 0.542 (missed) | 0.654 to 0.662 (missed) |
+| offset, residual_mv (worst of 5) | 0.98 | 0.98 | 9.77 (missed) | 0.98 |
+| offset, lsb_mv | 1.59 | 1.57 to 1.59 | 1.21 to 1.23 | 1.68 to 1.77 |
+| offset, threshold_mv | 17.7 | 17.0 | 13.6 to 14.0 | 19.3 to 19.8 (missed) |
+
+The misses are the faults of the design review: bias_ok low at slow and
+cold with fast passives (LR-1), VOCM at VDD/2 (LR-5), and the trim and
+threshold following the comparator's I/gm (LR-4). They stay on the pending
+list under bias_ok_level, vocm_level and residual_corners; the threshold's
+miss at fast and hot with slow passives has no row at the corners, because
+trim_threshold takes its samples at typ.
 
 ## 6. Files
 
