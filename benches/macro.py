@@ -5,7 +5,7 @@
 """Run the whole macro from enable for 260 us and print its figures.
 
     python3 benches/macro.py tone      tone at the worst sampling phase
-    python3 benches/macro.py quiet     no tone, banks pre-charged to +-0.3 V
+    python3 benches/macro.py quiet     no tone, banks set to +-0.3 V at the start
     python3 benches/macro.py slowbias  bias start-up slowed to its limit, run to READY
 """
 

@@ -216,7 +216,12 @@ are listed below.
      - serious
      - The quiet bench fails when READY never rises and prints
        cal_done_us and the bank pre-charge before and at enable.
-     - Quiet run in the .ci/run, pending until it has run.
+     - Quiet run at typ in the .ci/run of design failure 26: READY
+       11.50 us after enable and 0 trips. The plates read 39.7 mV at the
+       start and 0 mV at enable, because the power-down holds of design
+       failure 22 discharge the banks before enable, so the run no longer
+       starts from charged banks. A pre-charge that survives to enable
+       (applied after the holds release) is still to be built. Open.
    * - LR-8
      - The startup bench passes a bias that never starts.
      - serious

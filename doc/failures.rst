@@ -293,7 +293,10 @@ and quiet runs there stopped with a time step too small at 38.05 us,
 clock edge against 22 ns at typ, so the comparator's strobe and decision
 fall at the end of the 50 ns breakpoint windows of item 8. Cause: the
 first-cut phase generator still depends on those windows. Fix: none yet.
-The whole macro stays signed off at typ only.
+The whole macro stays signed off at typ only. After the strobe was gated
+by the start flop, the quiet run at slow_cold went on to 251.05 us before
+stopping in the same way, and the final fast_hot tone run stopped at
+87.51 us, 13 ns after a falling clock edge.
 
 25. Integrator loop at slow_cold
 --------------------------------

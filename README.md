@@ -238,7 +238,13 @@ without gmin. The operating point now converges, but the slow_cold tone and
 quiet runs of `make corners` stopped with a time step too small at 38 us,
 51 ns after a clock edge and just past the breakpoint windows (design
 failure 24). The 30 mVpp tone run at fast_hot, on the netlist before these
-holds, stopped at 136 us.
+holds, stopped at 136 us. With the strobe gated and the early
+virtual-ground lines (the netlist of the .ci/run in design failure 26), a
+quiet run at slow_cold outside sign-off reached 251.05 us before it
+stopped in the same way. Read up to there, it had READY 11.50 us after
+enable, no bank-line or search-bit error and no trip in 12 tone periods
+from 200 to 248 us after enable. It ends 11 us short of the run, so it
+gives no figure to the quiet row.
 
 ## 5. Crossings
 
