@@ -125,7 +125,11 @@ def deck(kind, vdd, vin_pp, root):
         lines += ["", "* banks pre-charged before enable"] + precharge_lines()
     if kind == "slowbias":
         lines += ["", "* bias start-up slowed to its limit",
-                  "cslow xdut.xbias.kick 0 %g" % SLOW_KICK_F]
+                  "cslow xdut.xbias.kick 0 %g" % SLOW_KICK_F,
+                  "* At the default reltol the step grew through the comparator's",
+                  "* regeneration during calibration and collapsed at 18 us, as in the",
+                  "* offset bench. This short run can afford the tighter tolerance.",
+                  ".options reltol=1e-4"]
     lines += [
         "",
         ".control",

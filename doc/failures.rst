@@ -342,3 +342,21 @@ Fix: the offset bench runs at reltol 1e-5. All 20 samples then finished
 at typ, slow_cold and fast_hot. At typ, 16 of the 19 samples that finished
 at 1e-4 kept their residual and three moved by up to 0.125 mV, and 18 of
 the 19 that finished at xtrtol 1 gave the same residual as at 1e-5.
+
+28. Slowed-bias run stopping in calibration
+-------------------------------------------
+
+In the .ci/run of the offset fix (item 27), the slowbias run at slow_cold
+stopped with a time step too small at 18.05 us, with the clock and p1
+high during calibration, where the comparator resolves inputs that differ
+by less than one trim step. ngspice named an internal node of the bench's
+enable buffer, which was static at the time. The same run had passed with
+the netlist before the comparator's devices were moved (item 26). The
+likely cause is the step control of item 27 in the whole-macro deck, which
+runs at the default reltol; the comparator's waveform at the stop was not
+saved, so this was not shown. Fix: the slowbias deck runs at reltol 1e-4. It reached
+READY 22.50 us after enable with bias_ok at 10.51 us, the same figures as
+the earlier run at the default tolerance, at 28.1 CPU s per us (13.6
+minutes). The tone and quiet decks keep the default, because a tighter
+tolerance would take their 80 CPU minutes beyond CI's time, and they
+passed at typ.

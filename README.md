@@ -42,16 +42,12 @@ testbench.
 
 The table below holds each row of the specification, its limit, the figure
 reached, the corner and the source of the figure. Every figure is from the
-schematic (transistors with estimated wire loads). The figures at typ of the
-tone, quiet and integrators benches come from the last `.ci/run` before
-the power-down holds, the early virtual-ground lines and the comparator's
-power-down state (section 4 and design failures 20 and 22), and the
-offset, idle, phases, bankreturn and slowbias figures from `signoff sim
-signoff/naktone.toml BENCH --corner CORNER -j 1` runs of this version. The
-startup and stability figures come from such runs of the previous version.
-The op-amp has since gained four small power-down pull-downs, and those two
-benches were not rerun outside CI. Rows marked pending are listed in
-`signoff/pending` with their reasons.
+schematic (transistors with estimated wire loads). The figures come from
+the last `.ci/run` on a clean clone, whose netlists are those of this
+version, and the outside-sign-off figures from `signoff sim
+signoff/naktone.toml BENCH --corner CORNER` runs named where they
+appear. Rows marked pending are listed in `signoff/pending` with their
+reasons.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -59,12 +55,12 @@ benches were not rerun outside CI. Rows marked pending are listed in
 | detect | at least 1 trip per tone period | 2 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 | quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
 | calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
-| bias_startup | at most 10 us | 0.084 us, 0.120 us, 0.075 us | typ, slow_cold, fast_hot | schematic | startup |
+| bias_startup | at most 10 us | 0.082 us, 0.119 us, 0.078 us | typ, slow_cold, fast_hot | schematic | startup |
 | residual_offset | at most 2 mV | 1.23 mV, worst of 20 samples | typ | schematic | offset |
 | phase_margin | at least 55 deg | 79.0 deg, 69.2 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
-| active_current | at most 250 uA | 137.8 uA | typ | schematic | tone |
+| active_current | at most 250 uA | 137.9 uA | typ | schematic | tone |
 | powerdown_current | at most 200 nA | 56.8 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
@@ -139,9 +135,9 @@ because it would add half an hour of CPU time to CI.
 | vg_line_errors | 0 | 0 | typ, slow_cold, fast_hot | schematic | phases |
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
-| virtual_ground | at most 20 mV | 12.9 mV, 15.9 mV; 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
-| settling | at most 0.1% | 0.000%, 0.26%; 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
-| loop_decay | 59.4 to 72.6 us | 74.1 us, 79.9 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| virtual_ground | at most 20 mV | 13.6 mV, 2.39 mV (loop run then stopped); 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| settling | at most 0.1% | 0.000%, 0.000% (loop run then stopped); 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| loop_decay | 59.4 to 72.6 us | 139.6 us, loop run stopped at 116.5 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
 
 The bankreturn bench runs integrator2 and integrator3 alone, each with
 its real bias, phases and next-stage branches, resets the banks, charges
@@ -153,7 +149,9 @@ The slowbias bench runs the whole macro at slow_cold from enable to READY
 with 3.5 pF added on the bias start-up node, which holds bias_ok back to
 10.5 us after enable, the bias budget's limit. READY then rises 22.5 us
 after enable (`signoff sim signoff/naktone.toml slowbias --corner slow_cold
--j 1`, 21.2 CPU s per us over 29 us).
+-j 1`, at reltol 1e-4, 28.1 CPU s per us over 29 us). The last `.ci/run`
+ran this bench at the default tolerance, and it stopped with a time step
+too small at 18.05 us (design failure 28).
 
 The offset bench runs at a relative tolerance of 1e-5 (design failure 27),
 and every one of its 20 samples at each corner finished. The runs gave an
@@ -207,7 +205,7 @@ between. The figures below are CPU seconds per simulated microsecond.
 
 | Corner | CPU s per us | Run |
 |---|---|---|
-| typ | 13.5 | tone bench, 262 us, in the last `.ci/run` before the power-down holds |
+| typ | 15.8 to 15.9 | tone and quiet benches, 262 us each, in the last `.ci/run` |
 | slow_cold | not measured: the run stops with a time step too small at 38 us | tone and quiet benches in `make corners` |
 | fast_hot | 13.3 | 12.5 us slice of the tone deck |
 
@@ -216,8 +214,8 @@ seconds per microsecond. It is missed by about a factor of five at typ,
 because the phase generator's cells see many short steps around each
 edge and the kit's transistor model is costly per point (the design review's
 DR-8). Sign-off therefore simulates the macro at typ only. The wall time of
-a whole `.ci/run` on a clean clone on this 8-core machine was 71.5 minutes
-(4293 s), of which the whole-macro runs at typ took about 70.
+a whole `.ci/run` on a clean clone on this 8-core machine was 77 minutes
+(4625 s), of which the whole-macro runs at typ took about 75.
 
 Where the breakpoints come from is now known: ngspice's charge tolerance
 of 10 fC is more than a standard cell's internal node holds, so its step
