@@ -357,6 +357,7 @@ runs at the default reltol; the comparator's waveform at the stop was not
 saved, so this was not shown. Fix: the slowbias deck runs at reltol 1e-4. It reached
 READY 22.50 us after enable with bias_ok at 10.51 us, the same figures as
 the earlier run at the default tolerance, at 28.1 CPU s per us (13.6
-minutes). The tone and quiet decks keep the default, because a tighter
+minutes). A run at reltol 1e-5 agreed (22.50 us and 10.51 us, at 47.5
+CPU s per us). The tone and quiet decks keep the default, because a tighter
 tolerance would take their 80 CPU minutes beyond CI's time, and they
 passed at typ.
