@@ -126,9 +126,9 @@ def deck(kind, vdd, vin_pp, root):
     if kind == "slowbias":
         lines += ["", "* bias start-up slowed to its limit",
                   "cslow xdut.xbias.kick 0 %g" % SLOW_KICK_F,
-                  "* At the default reltol the step grew through the comparator's",
-                  "* regeneration during calibration and collapsed at 18 us, as in the",
-                  "* offset bench. This short run can afford the tighter tolerance.",
+                  "* At the default reltol this run stopped at 18 us during calibration,",
+                  "* likely as the offset bench did in the comparator's regeneration.",
+                  "* This short run can afford the tighter tolerance.",
                   ".options reltol=1e-4"]
     lines += [
         "",
