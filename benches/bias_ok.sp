@@ -11,8 +11,13 @@ Vstim     vdds 0 {vdd}
 Ven       en_in 0 pwl(0 0 1u 0 1.0001u {vdd})
 Xenbuf    en en_in vdds 0 sg13g2_buf_1
 
+* the input at its 0.6 V common mode through 1 kOhm, which sets VOCM
+Vcmin     cms 0 0.6
+Rcmp      cms cmp 1k
+Rcmn      cms cmn 1k
+
 * bias with the op-amp bias diodes and reference loads
-Xbias     en ib1 ib2 ib3 vcmi vocm ok vdd 0 bias
+Xbias     en cmp cmn ib1 ib2 ib3 vcmi vocm ok vdd 0 bias
 Xload1    ib1 ib1 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 Xload2    ib2 ib2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 Xload3    ib3 ib3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1

@@ -33,12 +33,17 @@ cready ready 0 10f
 
 .control
 set num_threads=1
-save i(vsup)
+save i(vsup) i(vinp) i(vinn)
 * The clock gate latches on every CLK edge: steps are held to 0.5 ns so that
 * its internal nodes are resolved.
 tran 0.5n 12.5u
 meas tran ipd avg i(vsup) from=2.5u to=12.5u
 let i_pd_na = -ipd * 1e9
 echo "i_pd_na = $&i_pd_na"
+* the input driver's current in power-down: VOCM is the input common mode
+meas tran iinp avg i(vinp) from=2.5u to=12.5u
+meas tran iinn avg i(vinn) from=2.5u to=12.5u
+let i_in_pd_na = -(iinp + iinn) * 1e9
+echo "i_in_pd_na = $&i_in_pd_na"
 .endc
 .end

@@ -45,7 +45,10 @@ xben   en   ens vddb 0 sg13g2_buf_1
 vcal   cals 0 pwl(0 {vdd} {t_release} {vdd} {t_release_edge} 0)
 xbcal  cal  cals vddb 0 sg13g2_buf_4
 xical  calb cals vddb 0 sg13g2_inv_4
-xbias  en ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
+vcmin  cms  0 0.6
+rcmp   cms  cmp 1k
+rcmn   cms  cmn 1k
+xbias  en cmp cmn ib1 ib2 ib3 vcmi vocm bias_ok vdd 0 bias
 xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b
 +      a0e a1e b0e b1e ckc vdd 0 phase_gen
 """

@@ -134,8 +134,12 @@ vdig vdig 0 {{vdd}}
 vss vss 0 0
 
 * bias cell: this op-amp's current, both references, and the other two
-* op-amp bias diodes as loads
-xbias en ib ib_2 ib_3 vcmi vocm bias_ok vdd vss bias
+* op-amp bias diodes as loads; the input at its 0.6 V common mode
+* through 1 kOhm sets VOCM
+vcmin cms 0 0.6
+rcmp cms cmp 1k
+rcmn cms cmn 1k
+xbias en cmp cmn ib ib_2 ib_3 vcmi vocm bias_ok vdd vss bias
 xload_2 ib_2 ib_2 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 xload_3 ib_3 ib_3 vdd vdd sg13_lv_pmos w=2u l=1u ng=1 m=1
 

@@ -7,7 +7,7 @@
 .subckt naktone vdd vss clk en inp inn det ready
 
 * bias and references
-xbias en ib1 ib2 ib3 vcmi vocm bias_ok vdd vss bias
+xbias en inp inn ib1 ib2 ib3 vcmi vocm bias_ok vdd vss bias
 
 * clock gate, phases and bank lines
 xphase clk en gclk p1 p1b p2 p2b p1e p2e a0 a0b a1 a1b b0 b0b b1 b1b

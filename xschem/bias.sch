@@ -10,6 +10,8 @@ Constant-gm bias, start-up, references and current detector
 ------------------------------------------------------------} -800 -700 0 0 0.35 0.35 {}
 T {ports} -800 -480 0 0 0.3 0.3 {}
 C {ipin.sym} -760 -420 0 0 {name=p1 lab=en}
+C {ipin.sym} -760 -300 0 0 {name=p10 lab=inp}
+C {ipin.sym} -760 -260 0 0 {name=p11 lab=inn}
 C {opin.sym} -640 -420 0 0 {name=p2 lab=ib1}
 C {opin.sym} -640 -380 0 0 {name=p3 lab=ib2}
 C {opin.sym} -640 -340 0 0 {name=p4 lab=ib3}
@@ -161,21 +163,15 @@ C {lab_pin.sym} 1560 170 0 0 {name=l83 lab=vcmi}
 C {lab_pin.sym} 1560 230 0 0 {name=l84 lab=vss}
 T {3.75 pF holds vcmi against switch kicks} 1580 180 0 0 0.2 0.2 {}
 
-T {VOCM divider} 1880 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 -200 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 -230 0 0 {name=l85 lab=vdd}
-C {lab_pin.sym} 1900 -200 0 0 {name=l86 lab=en_n}
-C {lab_pin.sym} 1940 -170 0 0 {name=l87 lab=vocm_top}
-C {lab_pin.sym} 1940 -200 0 0 {name=l88 lab=vdd}
-T {1.5k on, under 1% of the divider} 1960 -260 0 0 0.2 0.2 {}
+T {VOCM: the input common mode, 0.6 V at every supply} 1880 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1940 0 0 0 {name=R2 w=0.5u l=74u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1940 -30 0 0 {name=l89 lab=vocm_top}
+C {lab_pin.sym} 1940 -30 0 0 {name=l89 lab=inp}
 C {lab_pin.sym} 1940 30 0 0 {name=l90 lab=vocm}
-T {219k, 2.7 uA divider} 1980 -20 0 0 0.2 0.2 {}
+T {219k: 0.5% of a 1k source, no supply current} 1980 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1940 200 0 0 {name=R3 w=0.5u l=74u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1940 170 0 0 {name=l91 lab=vocm}
-C {lab_pin.sym} 1940 230 0 0 {name=l92 lab=vss}
-T {same as R2} 1980 180 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1940 170 0 0 {name=l91 lab=inn}
+C {lab_pin.sym} 1940 230 0 0 {name=l92 lab=vocm}
+T {same as R2, so the tone cancels at vocm} 1980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 200 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 170 0 0 {name=l93 lab=vocm}
 C {lab_pin.sym} 2080 230 0 0 {name=l94 lab=vss}
@@ -199,20 +195,26 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l104 lab=mirror}
 C {lab_pin.sym} 2620 -170 0 0 {name=l105 lab=detect}
 C {lab_pin.sym} 2620 -200 0 0 {name=l106 lab=vdd}
-T {1.15 x M23: trips near 70% of final current} 2640 -260 0 0 0.2 0.2 {}
+T {1.15 x M23: 1.9x surplus at the final point, trips near 20% of it} 2640 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M25 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l107 lab=detect}
 C {lab_pin.sym} 2580 0 0 0 {name=l108 lab=nbias}
 C {lab_pin.sym} 2620 30 0 0 {name=l109 lab=m25_source}
 C {lab_pin.sym} 2620 0 0 0 {name=l110 lab=vss}
-T {half M2 over 2 x R1: sinks I/2 only at the final point} 2640 40 0 0 0.2 0.2 {}
+T {half M2 over 4 x R1: sinks 0.3 I at the final point, against 0.575 I from M24} 2640 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2620 200 0 0 {name=R4 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 170 0 0 {name=l111 lab=m25_source}
 C {lab_pin.sym} 2620 230 0 0 {name=l112 lab=detect_mid}
 C {sg13g2_pr/rppd.sym} 2620 400 0 0 {name=R5 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 370 0 0 {name=l113 lab=detect_mid}
-C {lab_pin.sym} 2620 430 0 0 {name=l114 lab=vss}
-T {R4, R5 match R1} 2660 380 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2620 430 0 0 {name=l114 lab=detect_mid2}
+T {R4 to R7 are four R1 units} 2660 380 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2620 600 0 0 {name=R6 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2620 570 0 0 {name=l135 lab=detect_mid2}
+C {lab_pin.sym} 2620 630 0 0 {name=l136 lab=detect_mid3}
+C {sg13g2_pr/rppd.sym} 2620 800 0 0 {name=R7 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2620 770 0 0 {name=l137 lab=detect_mid3}
+C {lab_pin.sym} 2620 830 0 0 {name=l138 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2840 0 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2860 -30 0 0 {name=l115 lab=detect}
 C {lab_pin.sym} 2820 0 0 0 {name=l116 lab=en_n}
