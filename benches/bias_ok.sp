@@ -11,10 +11,12 @@ Vstim     vdds 0 {vdd}
 Ven       en_in 0 pwl(0 0 1u 0 1.0001u {vdd})
 Xenbuf    en en_in vdds 0 sg13g2_buf_1
 
-* the input at its 0.6 V common mode through 1 kOhm, which sets VOCM
-Vcmin     cms 0 0.6
-Rcmp      cms cmp 1k
-Rcmn      cms cmn 1k
+* inputs at the 0.6 V common mode through 1 kOhm, 50 mV apart, so that
+* the resistors' mismatch shows on VOCM
+Vcmp      cms_p 0 0.625
+Vcmn      cms_n 0 0.575
+Rcmp      cms_p cmp 1k
+Rcmn      cms_n cmn 1k
 
 * bias with the op-amp bias diodes and reference loads
 Xbias     en cmp cmn ib1 ib2 ib3 vcmi vocm ok vdd 0 bias

@@ -18,12 +18,12 @@
 vsup   vdd  0 {vdd}
 vbench vddb 0 {vdd}
 
-* clock running, enable low, inputs at their common mode
+* clock running, enable low, inputs 50 mV apart about their common mode
 vclk   clks 0 pulse(0 {vdd} 0 1n 1n 499n 1u)
 xbclk  clk  clks vddb 0 sg13g2_buf_4
 xben   en   0    vddb 0 sg13g2_buf_1
-vinp   sp   0 0.6
-vinn   sn   0 0.6
+vinp   sp   0 0.625
+vinn   sn   0 0.575
 rinp   sp   inp 1k
 rinn   sn   inn 1k
 

@@ -24,6 +24,7 @@ TOLERANCE_MV   = 0.05
 LIMIT_MV       = 60.0
 LSB_GUESS_MV   = 1.4
 HALF_WIDTH_MV  = 1.5
+COMMON_V       = 0.6      # VOCM, the input common mode at every supply
 LOW_CODE       = 12
 HIGH_CODE      = 20
 
@@ -38,13 +39,13 @@ DECK = """\
 * then collapsed in about one sample in twenty.
 .option method=gear reltol=1e-5 xtrtol=3
 
-* supply, references and inputs
+* supply, references and inputs at the 0.6 V common mode
 vdd  vdd  0 {{vdd}}
-vcm  cmr  0 {{vdd/2}}
+vcm  cmr  0 {common}
 rcm  cmr  vocm 1k
 ccm  vocm 0 2p
-vinp sinp 0 dc {{vdd/2}}
-vinn sinn 0 dc {{vdd/2}}
+vinp sinp 0 dc {common}
+vinn sinn 0 dc {common}
 rinp sinp inp 1k
 rinn sinn inn 1k
 * filter output loads (estimate)
@@ -178,8 +179,8 @@ class Bench:
 
     def decide(self, offset_mv):
         half = 0.5 * offset_mv * 1e-3
-        self.set_source("vinp", 0.5 * self.vdd + half)
-        self.set_source("vinn", 0.5 * self.vdd - half)
+        self.set_source("vinp", COMMON_V + half)
+        self.set_source("vinn", COMMON_V - half)
         trial = math.floor((self.now_us - READ_US) / TRIAL_US + 1e-6) + 1
         values = self.advance_to(READ_US + trial * TRIAL_US)
         tripped = trim.logic_level(trim.take(values, "out"), self.vdd) == 1
@@ -215,7 +216,8 @@ def main():
     (workdir / "search_cosim.spice").write_text(wrapper)
     deck = workdir / "offset.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist,
-                                search=workdir / "search_cosim.spice"))
+                                search=workdir / "search_cosim.spice",
+                                common=COMMON_V))
 
     session = Session(deck, workdir)
     try:

@@ -163,11 +163,18 @@ are listed below.
      - bias_ok rests near its threshold at slow_cold, so it stays low in
        about 40% of dies and READY never rises.
      - serious
-     - A ratio detector in a second bias cell (design failure 19), not in
-       the macro.
+     - M25 sits on four R1 units instead of two. At the final point it
+       sinks about 0.3 I against 0.575 I from M24, a surplus of 1.9. On
+       the way up it trips at no less than 34% of the final current (the
+       startup bench's lowest ok_fraction is 0.41, 0.48 and 0.55 at typ,
+       slow_cold and fast_hot, and 0.34 to 0.58 at the four crossings). A
+       ratio detector in a second bias cell (design failure 19) was not
+       needed.
      - bias_ok bench, own row bias_ok_level over 100 samples at every
-       corner. Result with the first-cut bias: bias_ok low in 5 of 20
-       samples at slow_cold. Pending.
+       corner (signoff sim bias_ok): high in all 300, detector node 0.945
+       to 0.962 VDD, met. At the four crossings (make crossings, 5 samples
+       each) it is high in all 20. The first-cut bias was low in 5 of 20
+       samples at slow_cold.
    * - LR-2
      - The bank reset opens the op-amps' differential loop, and an op-amp
        offset leaves charge on the banks at slow_cold.
@@ -204,8 +211,18 @@ are listed below.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious
-     - VOCM from a pnpMPA in the second bias cell, not in the macro.
-     - Own row vocm_level, pending: 0.535 to 0.547 V at slow_cold.
+     - VOCM is the input's common mode, taken from INP and INN by two
+       matched 219 kOhm rhigh resistors onto the 2 pF VOCM capacitor. The
+       tone arrives at 0.6 V at every supply, so VOCM does too, and the
+       divider's 2.7 uA is gone. The input then sees 438 kOhm across it,
+       0.5% of the tone through its 1 kOhm source. A pnpMPA reference in
+       a second bias cell (design failure 19) was not needed.
+     - Own row vocm_level over 100 samples at every corner (signoff sim
+       bias_ok): 0.600 V at all three corners and the four crossings,
+       met. The idle bench at typ prints 1.63 nA from the input driver
+       in power-down (55.4 nA from the supply). The run that the review
+       names, integrator1 alone at 1.08 and 1.32 V, was not made, because
+       VOCM now equals the input's common mode by construction.
    * - LR-6
      - VCMI is too low at the hot 1.08 V crossings.
      - minor

@@ -165,11 +165,11 @@ T {3.75 pF holds vcmi against switch kicks} 1580 180 0 0 0.2 0.2 {}
 
 T {VOCM: the input common mode, 0.6 V at every supply} 1880 -320 0 0 0.3 0.3 {}
 C {sg13g2_pr/rhigh.sym} 1940 0 0 0 {name=R2 w=0.5u l=74u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1940 -30 0 0 {name=l89 lab=inp}
+C {lab_pin.sym} 1940 -30 0 0 {name=l89 lab=vocm_p}
 C {lab_pin.sym} 1940 30 0 0 {name=l90 lab=vocm}
 T {219k: 0.5% of a 1k source, no supply current} 1980 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1940 200 0 0 {name=R3 w=0.5u l=74u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1940 170 0 0 {name=l91 lab=inn}
+C {lab_pin.sym} 1940 170 0 0 {name=l91 lab=vocm_n}
 C {lab_pin.sym} 1940 230 0 0 {name=l92 lab=vocm}
 T {same as R2, so the tone cancels at vocm} 1980 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 200 0 0 {name=C2 model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
@@ -245,3 +245,33 @@ C {lab_pin.sym} 3300 0 0 0 {name=l132 lab=detect_n}
 C {lab_pin.sym} 3340 30 0 0 {name=l133 lab=vss}
 C {lab_pin.sym} 3340 0 0 0 {name=l134 lab=vss}
 T {minimum, drives one buffer input} 3360 40 0 0 0.2 0.2 {}
+
+T {input switches, open in power-down} 1880 -720 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -600 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 -630 0 0 {name=l139 lab=inp}
+C {lab_pin.sym} 1900 -600 0 0 {name=l140 lab=en}
+C {lab_pin.sym} 1940 -570 0 0 {name=l141 lab=vocm_p}
+C {lab_pin.sym} 1940 -600 0 0 {name=l142 lab=vss}
+T {1u/2u pair: under 70k at slow_cold, against 219k} 1960 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -600 0 0 {name=M31 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2180 -630 0 0 {name=l143 lab=vocm_p}
+C {lab_pin.sym} 2140 -600 0 0 {name=l144 lab=en_n}
+C {lab_pin.sym} 2180 -570 0 0 {name=l145 lab=inp}
+C {lab_pin.sym} 2180 -600 0 0 {name=l146 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 -600 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 -630 0 0 {name=l147 lab=inn}
+C {lab_pin.sym} 2380 -600 0 0 {name=l148 lab=en}
+C {lab_pin.sym} 2420 -570 0 0 {name=l149 lab=vocm_n}
+C {lab_pin.sym} 2420 -600 0 0 {name=l150 lab=vss}
+T {same as M21} 2440 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2640 -600 0 0 {name=M33 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2660 -630 0 0 {name=l151 lab=vocm_n}
+C {lab_pin.sym} 2620 -600 0 0 {name=l152 lab=en_n}
+C {lab_pin.sym} 2660 -570 0 0 {name=l153 lab=inn}
+C {lab_pin.sym} 2660 -600 0 0 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2880 -600 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2900 -630 0 0 {name=l155 lab=vocm}
+C {lab_pin.sym} 2860 -600 0 0 {name=l156 lab=en_n}
+C {lab_pin.sym} 2900 -570 0 0 {name=l157 lab=vss}
+C {lab_pin.sym} 2900 -600 0 0 {name=l158 lab=vss}
+T {minimum, holds vocm in power-down} 2920 -560 0 0 0.2 0.2 {}
