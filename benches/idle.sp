@@ -43,7 +43,9 @@ echo "i_pd_na = $&i_pd_na"
 * the input driver's current in power-down: VOCM is the input common mode
 meas tran iinp avg i(vinp) from=2.5u to=12.5u
 meas tran iinn avg i(vinn) from=2.5u to=12.5u
-let i_in_pd_na = -(iinp + iinn) * 1e9
-echo "i_in_pd_na = $&i_in_pd_na"
+let i_inp_pd_na = -iinp * 1e9
+let i_inn_pd_na = -iinn * 1e9
+echo "i_inp_pd_na = $&i_inp_pd_na"
+echo "i_inn_pd_na = $&i_inn_pd_na"
 .endc
 .end

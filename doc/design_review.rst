@@ -204,25 +204,28 @@ are listed below.
      - serious
      - A trim by charge injection on sampled gate nodes, not in the macro
        (design failure 21).
-     - Offset bench, 20 samples a corner: LSB 1.40 to 1.48 mV at typ,
-       1.20 to 1.30 mV at slow_cold and 1.59 to 1.73 mV at fast_hot;
-       threshold 17.7 to 19.3 mV at fast_hot and 19.3 to 19.8 mV at ff
-       with wcs passives (make crossings, 5 samples). Pending.
+     - Offset bench at the 0.6 V common mode, 20 samples a corner: LSB
+       1.40 to 1.48 mV at typ, 0.79 to 0.89 mV at slow_cold and 1.59 to
+       1.69 mV at fast_hot; threshold 15.5 to 16.3, 8.7 to 9.1 and 17.7 to
+       18.5 mV. The trim's bit weights are not binary and its switches
+       give the search another offset at slow_cold (design failure 30).
+       Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious
      - VOCM is the input's common mode, taken from INP and INN by two
-       matched 219 kOhm rhigh resistors onto the 2 pF VOCM capacitor. The
+       matched 219 kOhm rhigh resistors onto the 2 pF VOCM capacitor,
+       each behind a transmission gate that opens in power-down. The
        tone arrives at 0.6 V at every supply, so VOCM does too, and the
        divider's 2.7 uA is gone. The input then sees 438 kOhm across it,
        0.5% of the tone through its 1 kOhm source. A pnpMPA reference in
        a second bias cell (design failure 19) was not needed.
      - Own row vocm_level over 100 samples at every corner (signoff sim
-       bias_ok): 0.600 V at all three corners and the four crossings,
-       met. The idle bench at typ prints 1.63 nA from the input driver
-       in power-down (55.4 nA from the supply). The run that the review
-       names, integrator1 alone at 1.08 and 1.32 V, was not made, because
-       VOCM now equals the input's common mode by construction.
+       bias_ok, inputs 50 mV apart): 0.5994 to 0.6020 V, met (RV-9). At
+       the four crossings, before the input switches and with equal
+       inputs, 0.600 V. The run that the review names, integrator1 alone
+       at 1.08 and 1.32 V, was not made, because VOCM now equals the
+       input's common mode by construction.
    * - LR-6
      - VCMI is too low at the hot 1.08 V crossings.
      - minor
@@ -272,8 +275,9 @@ are listed below.
      - Own row residual_corners over 20 samples at every corner.
      - Pending. The offset bench at reltol 1e-5 finished all 20 samples
        at each corner (design failure 27): worst residual 1.23 mV at typ,
-       9.52 mV at slow_cold (10 of 20 over 2 mV) and 2.02 mV at fast_hot
-       (1 of 20). At typ, 18 of the 19 samples that also finished at
+       and with the inputs at 0.6 V (design failure 29) 2.48 mV at
+       slow_cold (3 of 20 over 2 mV) and 2.02 mV at fast_hot (1 of 20).
+       The causes are in design failure 30. At typ, 18 of the 19 samples that also finished at
        xtrtol 1 gave the same residual, and sample 20 differs by
        0.125 mV, more than the 0.1 mV asked, by one bisection step.
    * - LR-13
@@ -331,3 +335,72 @@ operating point converges at slow_cold (RV-4, design failure 22). The
 transient at slow_cold then stopped with a time step too small 51 ns after
 a clock edge at 38 us, just past the breakpoint windows of the first-cut
 phase generator.
+
+4. Review of the bias change
+============================
+
+The bias change of LR-1 and LR-5 (M25 on four R1 units, VOCM from the
+input's common mode) was reviewed by a reviewer who had no part in it and
+was given the specification, the architecture, the earlier findings and the
+changed netlists. The change had already been built and run on the bias
+benches. The reviewer ran the bias cell, a flip-flop and the comparator
+alone, and no whole-macro deck. Its findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - RV-8
+     - A 100 us supply ramp with EN tied high. bias_ok follows the bias
+       current alone, so it rises once the current passes its trip point,
+       at a VDD of 0.54 V at typ, 0.63 V at slow_cold and 0.47 V at
+       fast_hot (0.78, 1.00 and 0.66 V with the detector on two R1
+       units). The kit's flip-flops toggle there, so the search decides
+       at 0.55 to 0.75 V and keeps its code at full supply. The comparator
+       alone at 0.60 V (typ) and 0.55 V (fast_hot) moved its trip point by
+       up to 9.5 mV or did not decide, against 0.5 mV at 0.87 V.
+     - serious
+     - None yet. The logic must be held in reset until the supply is up,
+       not only the bias current, which needs a supply detector whose
+       threshold stays between about 0.9 and 1.05 V at every corner. The
+       detector on two R1 units was already marginal here (1.00 V at
+       slow_cold, 0.66 V at fast_hot), and it failed the normal enable in
+       5 of 20 samples at slow_cold (LR-1), so the new detector stays.
+     - Reviewer's runs of the bias cell on the ramp, nominal, at typ,
+       slow_cold, fast_hot and ff at -40 C, and of the comparator alone
+       with four mismatch seeds. Open.
+   * - RV-9
+     - The vocm_level row cannot fail, because one source drives both
+       inputs.
+     - minor
+     - The bias_ok bench drives the inputs 50 mV apart, so the resistors'
+       mismatch and the input switches show on VOCM.
+     - bias_ok bench, 100 samples a corner: 0.5995 to 0.6004 V at typ,
+       0.6009 to 0.6020 V at slow_cold, 0.5994 to 0.6003 V at fast_hot.
+       The run that LR-5 names (integrator1 at 1.08 and 1.32 V) was not
+       made.
+   * - RV-10
+     - INP, R2, R3 and INN stay connected in power-down, so a differential
+       input draws 102 to 104 nA per 50 mV from the driver, and the
+       architecture allows no resistor path in power-down.
+     - minor
+     - A transmission gate (1u nMOS, 2u pMOS) between each input and its
+       resistor opens while EN is low, and a minimum nMOS holds VOCM at
+       VSS, as the divider did.
+     - Idle bench at typ with the inputs 50 mV apart (signoff sim idle):
+       0.15 nA into INP and 0.13 nA into INN, and 56.7 nA from the
+       supply, met.
+   * - RV-11
+     - The schematic gave the trip point as about 20% of the final
+       current and the startup figures gave 41%.
+     - minor
+     - The trip depends on nbias alone, so on how the current rises. The
+       schematic now gives only the surplus at the final point.
+     - Startup bench, lowest ok_fraction on enable: 0.41, 0.48 and 0.55 at
+       typ, slow_cold and fast_hot. Reviewer's runs on the 100 us ramp:
+       0.28, 0.48 and 0.20.

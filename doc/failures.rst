@@ -361,3 +361,54 @@ minutes). A run at reltol 1e-5 agreed (22.50 us and 10.51 us, at 47.5
 CPU s per us). The tone and quiet decks keep the default, because a tighter
 tolerance would take their 80 CPU minutes beyond CI's time, and they
 passed at typ.
+
+29. Offset bench at VDD/2
+-------------------------
+
+The offset bench held the comparator's inputs and its VOCM at VDD/2, as the
+first-cut VOCM divider did, so at slow_cold the comparator was trimmed and
+measured at 0.54 V and at fast_hot at 0.66 V. Once VOCM became the input's
+0.6 V common mode (design review LR-5), the bench no longer tested the
+macro's conditions. Fix: the bench's VOCM and inputs sit at 0.6 V. signoff
+sim offset, 20 samples: at slow_cold the worst residual fell from 9.52 mV
+(10 of 20 over 2 mV) to 2.48 mV (3 of 20), and the LSB from 1.20 to 1.30 mV
+to 0.79 to 0.89 mV, with a threshold of 8.7 to 9.1 mV. At fast_hot the LSB
+is 1.59 to 1.69 mV, the threshold 17.7 to 18.5 mV and the worst residual
+2.02 mV (1 of 20). Typ, where VDD/2 is 0.6 V, is unchanged.
+
+30. Residual offset above one trim step
+---------------------------------------
+
+At slow_cold and fast_hot some samples end the search with a residual
+larger than the trim step. A script outside the project ran the offset
+bench's deck for one sample (same header, seed and netlist), let the search
+run, and then found the trip point at every code near its result. The
+trip points are mV of INP - INN at which the decision flips, at a code
+held on the trial clock.
+
+- fast_hot sample 20: the search ended at code 16 (trip point -2.13 mV).
+  The trip points from code 13 to 19 were -6.02, -3.60, -1.55, -2.13,
+  +0.30, +2.34 and +4.02 mV, so the search's decisions agree with them,
+  but the trim is not monotonic at the carry into bit 4 and the step from
+  16 to 17 is 2.42 mV.
+- typ sample 1: the steps alternate between about 0.9 and 2.05 mV, so bit 0
+  is worth about 2.05 mV against 2.93 mV for bit 1, and the carry from 15
+  to 16 is 0.13 mV. The residual is bounded by the largest step, about
+  2 mV, and is met at typ only because the samples fall inside it.
+- slow_cold sample 3 (the header written by hand for that sample): the
+  search ended at code 13 (trip point -2.32 mV), while codes 16 and 17 had
+  trip points of -0.44 and +0.44 mV. The steps are uniform there (0.83 to
+  0.88 mV) apart from the carry into bit 4 (0.13 mV), so the search's own
+  decisions differed from the held-code trials by up to 1.4 mV. With the
+  calibration switches Ms5 to Ms8 four times wider, the search ended one
+  code from the best (0.79 mV). With the input switches Ms1 to Ms4 four
+  times wider as well, it ended at the best code (0.12 mV).
+
+Cause: two faults of the trim. Its bit weights are not binary at typ and
+fast_hot (the cause inside the DAC is not found yet), and at slow_cold the
+comparator's offset during the search is not the offset with its inputs
+through the input switches. Both sets of switches are near threshold at
+0.6 V with 1.08 V, and wider switches remove the difference, so the likely
+cause is the latch's kick-back through their unequal resistance. The
+kick-back itself was not plotted. Fix: not built. The trim and its
+switches are to be redesigned with LR-4.

@@ -195,7 +195,7 @@ C {lab_pin.sym} 2620 -230 0 0 {name=l103 lab=vdd}
 C {lab_pin.sym} 2580 -200 0 0 {name=l104 lab=mirror}
 C {lab_pin.sym} 2620 -170 0 0 {name=l105 lab=detect}
 C {lab_pin.sym} 2620 -200 0 0 {name=l106 lab=vdd}
-T {1.15 x M23: 1.9x surplus at the final point, trips near 20% of it} 2640 -260 0 0 0.2 0.2 {}
+T {1.15 x M23: 1.9x surplus at the final point} 2640 -260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 0 0 0 {name=M25 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l107 lab=detect}
 C {lab_pin.sym} 2580 0 0 0 {name=l108 lab=nbias}

@@ -16,8 +16,14 @@ The signal chain and its control are shown below.
                   ^  |          ^   |          |              ^  trim[4:0], cal, thr
                   +--+----------+   +----------+              |
  CLK --> clock gate --> phase generator --> p1 p2 p1e p2e, bank lines, strobe
- EN  --> bias (constant-gm, start-up, bias_ok) --> ib1..ib3, VCMI, VOCM
+ EN  --> bias (constant-gm, start-up, bias_ok) --> ib1..ib3, VCMI
+ INP/INN --> bias (common mode) --> VOCM
 ```
+
+VOCM is the input's common mode, taken from INP and INN by two matched
+219 kOhm resistors behind switches that open in power-down. The op-amp
+outputs, the bank resets and the comparator's calibration therefore sit at
+the tone's 0.6 V at every supply.
 
 Every integrator samples on p1 and integrates on p2 into one of two
 capacitor banks. A bank is reconnected with its halves crossed on every
@@ -121,9 +127,9 @@ because it would add half an hour of CPU time to CI.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
-| residual_corners | at most 2 mV, 20 samples | 1.23 mV, 9.52 mV (10 of 20 over), 2.02 mV (1 of 20 over) (pending) | typ, slow_cold, fast_hot | schematic | offset |
-| bias_ok_level | at least 0.8 VDD, 100 samples | low in 5 of 20 samples (pending) | slow_cold | schematic | bias_ok |
-| vocm_level | 0.57 to 0.63 V, 100 samples | 0.535 to 0.547 V over 20 samples (pending) | slow_cold | schematic | bias_ok |
+| residual_corners | at most 2 mV, 20 samples | 1.23 mV, 2.48 mV (3 of 20 over), 2.02 mV (1 of 20 over) (pending) | typ, slow_cold, fast_hot | schematic | offset |
+| bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all 100, at each corner | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
+| vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V, 0.6009 to 0.6020 V, 0.5994 to 0.6003 V | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
 | macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
 | slow_bias_ready | at most 25 us | 22.5 us, with bias_ok 10.5 us after enable | slow_cold | schematic | slowbias |
 | trim_lsb | 1.1 to 1.9 mV | 1.40 to 1.48 mV | typ | schematic | offset |
@@ -153,14 +159,17 @@ after enable (`signoff sim signoff/naktone.toml slowbias --corner slow_cold
 ran this bench at the default tolerance, and it stopped with a time step
 too small at 18.05 us (design failure 28).
 
-The offset bench runs at a relative tolerance of 1e-5 (design failure 27),
-and every one of its 20 samples at each corner finished. The runs gave an
-LSB of 1.40 to 1.48 mV, 1.20 to 1.30 mV and 1.59 to 1.73 mV at typ,
-slow_cold and fast_hot, and a threshold of 15.5 to 16.3 mV, 13.3 to
-14.2 mV and 17.7 to 19.3 mV. The locked residual and trim rows take their
-samples at typ, where all are met. The residual at slow_cold is above
-2 mV in 10 of 20 samples, and the threshold at fast_hot is above 19 mV in
-one sample.
+The offset bench runs at a relative tolerance of 1e-5 (design failure 27)
+with the comparator's inputs and VOCM at 0.6 V (design failure 29), and
+every one of its 20 samples at each corner finished. The runs gave an LSB
+of 1.40 to 1.48 mV, 0.79 to 0.89 mV and 1.59 to 1.69 mV at typ, slow_cold
+and fast_hot, and a threshold of 15.5 to 16.3 mV, 8.7 to 9.1 mV and 17.7
+to 18.5 mV (typ from the last `.ci/run`, the others from `signoff sim
+signoff/naktone.toml offset` at each corner). The locked residual and trim
+rows take their samples at typ, where all are met. The residual is above
+2 mV in 3 of 20 samples at slow_cold (2.48 mV at worst) and in 1 of 20 at
+fast_hot (2.02 mV), and the LSB and threshold at slow_cold are below the
+own windows (LR-4).
 
 Other figures of the same runs at typ: the offset before trim spans -3.1
 to +2.1 mV over 20 samples, the centre gain of the transistors over 200 to
@@ -252,30 +261,29 @@ and passives against transistors (ss at -40 C with bcs passives, ff at 85 C
 with wcs passives, from `crossings/naktone_crossings.toml`). The benches
 whose rows are all mismatch rows (bias_ok, offset) take 5 samples there,
 the others none. The figures of one run of each are below. The startup,
-stability and tgate runs are of the bias, op-amp and transmission gate
-before the early virtual-ground lines, and the phases, bias_ok and offset
-runs of the present netlist.
+stability, tgate and bias_ok runs are of the bias with VOCM from the input
+but before its power-down switches (commit ea11533), the phases run of the
+present phase generator, and the offset runs of the present comparator.
 
 | Bench, figure | ff 85 C 1.08 V | ss 85 C 1.08 V | ss -40 C bcs | ff 85 C wcs |
 |---|---|---|---|---|
-| startup, settle_us | 0.107 | 0.114 | 0.109 | 0.063 |
-| stability, pm_deg (worse loop) | 76.4 | 76.7 | 66.5 | 81.2 |
+| startup, settle_us | 0.114 | 0.114 | 0.104 | 0.068 |
+| stability, pm_deg (worse loop) | 76.4 | 77.1 | 71.5 | 81.2 |
 | tgate, ron_max_kohm | 0.557 | 2.45 | 16.58 | 0.283 |
 | phases, gap_min_ns | 18.4 | 29.6 | 31.1 | 13.2 |
 | phases, vg_line_lead_ns | 2.71 | 4.50 | 4.66 | 1.91 |
 | phases, vg_line_errors | 0 | 0 | 0 | 0 |
-| bias_ok, bias_ok_ratio (lowest of 5) | 1.00 | 1.00 | 0.00, 2 of 5 low (missed) | 1.00 |
-| bias_ok, vocm_v | 0.535 to 0.541 (missed) | 0.535 to 0.542 (missed) | 0.535 to 0.542 (missed) | 0.654 to 0.662 (missed) |
-| offset, residual_mv (worst of 5) | 0.98 | 0.98 | 9.77 (missed) | 0.98 |
-| offset, lsb_mv | 1.59 | 1.57 to 1.59 | 1.21 to 1.23 | 1.68 to 1.77 |
-| offset, threshold_mv | 17.7 | 17.0 | 13.6 to 14.0 | 19.3 to 19.8 (missed) |
+| bias_ok, bias_ok_ratio (lowest of 5) | 1.00 | 1.00 | 1.00 | 1.00 |
+| bias_ok, vocm_v | 0.600 | 0.600 | 0.600 | 0.600 |
+| offset, residual_mv (worst of 5) | 0.98 | 0.98 | 3.05 (missed) | 0.98 |
+| offset, lsb_mv | 1.59 to 1.69 | 1.55 to 1.59 | 0.74 to 0.79 (missed) | 1.69 to 1.76 |
+| offset, threshold_mv | 17.7 | 17.0 | 8.0 to 8.4 (missed) | 18.5 to 19.3 (missed) |
 
-The misses are the faults of the design review: bias_ok low at slow and
-cold with fast passives (LR-1), VOCM at VDD/2 (LR-5), and the trim and
-threshold following the comparator's I/gm (LR-4). They stay on the pending
-list under bias_ok_level, vocm_level and residual_corners; the threshold's
-miss at fast and hot with slow passives has no row at the corners, because
-trim_threshold takes its samples at typ.
+The misses are the trim and threshold following the comparator's I/gm
+(LR-4) and the trim faults of design failure 30. The residual stays on the
+pending list under residual_corners. The LSB and threshold misses have no
+row at the corners, because trim_lsb and trim_threshold take their samples
+at typ.
 
 ## 6. Files
 
