@@ -35,14 +35,10 @@ EXPECTED = {"int2": 1.0, "int3": 32 / 34}
 LINES = ["a0", "b0", "a1", "b1"]
 EARLY = ["a0e", "b0e", "a1e", "b1e"]
 
-# The options and the time-step guard follow the integrators bench, because
+# The options and the time-step guard are the integrators bench's, because
 # at the default trtol the first clock edge stopped with a time step too
-# small on clk. Nodes inside off series stacks float at slow_cold and stall
-# the operating point, so a 1 TOhm shunt on every node settles them, as in
-# the phases bench and the whole-macro deck.
-COMMON = """
-.options method=gear trtol=1 rshunt=1e12
-""" + integrators.SETUP + """
+# small on clk.
+COMMON = integrators.OPTIONS + integrators.SETUP + """
 * burst through 1 kOhm around vocm, steps in the middle of p1
 exp    zps  0 vocm 0 1
 vzp    zpd  zps pwl({burst})

@@ -30,9 +30,11 @@ LOOP_RADIUS = 0.98495812  # INT2-INT3 loop, from the difference equations
 CLOCK = 1e-6
 
 # Runs at the default trtol of 7 stopped with a time step too small at the
-# p2 edge after 20 to 95 us, as the whole-macro runs did.
+# p2 edge after 20 to 95 us, as the whole-macro runs did. The stack nodes of
+# the standard cells float in power-down at -40 C, and the OSDI models carry
+# no gmin, so a 1 TOhm rshunt stands in for it, as in the whole-macro deck.
 OPTIONS = """
-.options method=gear trtol=1
+.options method=gear trtol=1 rshunt=1e12
 """
 
 # supplies, clock, enable, cal, bias and phases, shared with the bank-return bench
