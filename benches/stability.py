@@ -34,8 +34,17 @@ SETTLE_US = 1.0
 WINDOW_US = 2.0
 VOLT_US   = 8.0       # voltage injection segment starts
 AMP_US    = VOLT_US + SETTLE_US + WINDOW_US
-STOP_US   = AMP_US + SETTLE_US + WINDOW_US
 STEP_NS   = 0.5
+
+# The open-loop gain is read at DC after the tones: a charge on the
+# virtual grounds sets the differential output near +0.2 V and then near
+# -0.2 V, and the gain is the output's step over the input's.
+DC_US     = AMP_US + SETTLE_US + WINDOW_US
+DC_AMP    = 50e-9
+PUSH_US   = 1.4
+FIRST_US  = (DC_US + PUSH_US + SETTLE_US, DC_US + PUSH_US + SETTLE_US + WINDOW_US)
+SECOND_US   = (FIRST_US[1] + 2 * PUSH_US + SETTLE_US, FIRST_US[1] + 2 * PUSH_US + SETTLE_US + WINDOW_US)
+STOP_US   = SECOND_US[1]
 
 LEAK_US   = (0.1, 0.3)
 SUPPLY_US = (7.85, 7.98)
@@ -178,6 +187,10 @@ bvn xnm vgn v=-{dm_volt_half}
 bip 0 xp i={dm_amp_half}
 bin xn 0 i={dm_amp_half}
 
+* charge for the DC gain
+idcp 0 vgp {dc_amp}
+idcn vgn 0 {dc_amp}
+
 * common-mode break at the CMFB gate
 vmc cmx cmxm 0
 bvc cmxm cmy v={cm_volt}
@@ -200,6 +213,28 @@ quit
 """
 
 
+def dc_push():
+    """Current into one virtual ground: one push, then two the other way."""
+    edge = 1e-3
+    first = FIRST_US[1]
+    return [(0, 0), (DC_US, 0), (DC_US + edge, DC_AMP),
+            (DC_US + PUSH_US, DC_AMP), (DC_US + PUSH_US + edge, 0),
+            (first, 0), (first + edge, -DC_AMP),
+            (first + 2 * PUSH_US, -DC_AMP), (first + 2 * PUSH_US + edge, 0)]
+
+
+def dc_gain(wave):
+    """Open-loop gain (dB) and differential output step (V) at DC."""
+    time = wave["time"]
+    out = wave["v(outp)"] - wave["v(outn)"]
+    inp = wave["v(xp)"] - wave["v(xn)"]
+    swing = window_mean(time, out, SECOND_US) - window_mean(time, out, FIRST_US)
+    step = window_mean(time, inp, SECOND_US) - window_mean(time, inp, FIRST_US)
+    if step == 0:
+        raise RuntimeError("the op-amp input did not move in the DC gain segment")
+    return 20 * np.log10(abs(swing / step)), swing
+
+
 def write_deck(workdir, header, netlist, vdd):
     probe = workdir / "ota_probe.spice"
     probe.write_text(probe_copy(netlist.read_text()))
@@ -217,6 +252,7 @@ def write_deck(workdir, header, netlist, vdd):
         dm_amp_half=tones(DM_AMP / 2, AMP_US),
         cm_volt=tones(CM_VOLT, VOLT_US),
         cm_amp=tones(CM_AMP, AMP_US),
+        dc_amp=pwl(dc_push()),
         stop=f"{STOP_US}u", step=f"{STEP_NS}n", data=data)
     path = workdir / "stability.sp"
     path.write_text(deck)
@@ -310,6 +346,7 @@ def main():
     leak = -window_mean(wave["time"], wave["i(vdd)"], LEAK_US)
     vocm = window_mean(wave["time"], wave["v(vocm)"], SUPPLY_US)
     vcmi = window_mean(wave["time"], wave["v(vcmi)"], SUPPLY_US)
+    gain_db, swing = dc_gain(wave)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"pm_deg = {dm_margin:.2f}")
@@ -317,6 +354,8 @@ def main():
     print(f"dm_ugf_mhz = {dm_unity / 1e6:.3f}")
     print(f"cm_ugf_mhz = {cm_unity / 1e6:.3f}")
     print(f"dm_crossover_mrad_s = {2 * np.pi * dm_unity / 1e6:.2f}")
+    print(f"dc_gain_db = {gain_db:.2f}")
+    print(f"dc_swing_v = {swing:.4f}")
     print(f"supply_ua = {supply * 1e6:.2f}")
     print(f"leak_na = {leak * 1e9:.3f}")
     print(f"vocm_v = {vocm:.4f}")

@@ -229,8 +229,15 @@ are listed below.
    * - LR-6
      - VCMI is too low at the hot 1.08 V crossings.
      - minor
-     - Open with LR-5.
-     - Pending.
+     - None yet. The stability bench now reads the op-amp's gain at DC
+       between -0.2 and +0.2 V of differential output, and the own row
+       opamp_gain asks for 60 dB. The replica that sets VCMI is not
+       changed.
+     - Stability bench (signoff sim stability): 66.97, 67.75 and 65.14 dB
+       at typ, slow_cold and fast_hot, met. At the crossings 53.73 dB
+       with VCMI at 0.191 V (fast_hot at 1.08 V) and 58.36 dB with VCMI
+       at 0.180 V (slow_cold at 85 C), missed. A run at reltol 1e-5 gave
+       the same 66.97 dB at typ. Open.
    * - LR-7
      - The quiet bench passes a macro that never calibrates.
      - serious

@@ -269,6 +269,7 @@ present phase generator, and the offset runs of the present comparator.
 |---|---|---|---|---|
 | startup, settle_us | 0.114 | 0.114 | 0.104 | 0.068 |
 | stability, pm_deg (worse loop) | 76.4 | 77.1 | 71.5 | 81.2 |
+| stability, dc_gain_db | 53.73 (missed) | 58.36 (missed) | 66.14 | 67.60 |
 | tgate, ron_max_kohm | 0.557 | 2.45 | 16.58 | 0.283 |
 | phases, gap_min_ns | 18.4 | 29.6 | 31.1 | 13.2 |
 | phases, vg_line_lead_ns | 2.71 | 4.50 | 4.66 | 1.91 |
@@ -279,8 +280,12 @@ present phase generator, and the offset runs of the present comparator.
 | offset, lsb_mv | 1.59 to 1.69 | 1.55 to 1.59 | 0.74 to 0.79 (missed) | 1.69 to 1.76 |
 | offset, threshold_mv | 17.7 | 17.0 | 8.0 to 8.4 (missed) | 18.5 to 19.3 (missed) |
 
-The misses are the trim and threshold following the comparator's I/gm
-(LR-4) and the trim faults of design failure 30. The residual stays on the
+The stability runs' DC gain is from the bench with its DC segment, run on
+2026-12-23 on the present bias. The gain misses are those of LR-6, because
+VCMI falls to 0.19 and 0.18 V at the two hot 1.08 V crossings and the
+input pair leaves saturation. The other misses are the trim and threshold
+following the comparator's I/gm (LR-4) and the trim faults of design
+failure 30. The residual stays on the
 pending list under residual_corners. The LSB and threshold misses have no
 row at the corners, because trim_lsb and trim_threshold take their samples
 at typ.
