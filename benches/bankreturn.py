@@ -23,8 +23,6 @@ LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
 CLOCK = 1e-6
 T_ENABLE = 1e-6
 T_RELEASE = 5e-6          # cal low: bias settled, banks reset
-BURST = 4                 # clocks of square wave, two uses of each bank
-X_DIFF = 0.4              # differential burst amplitude
 CLOCKS = 10
 FLOOR = 5e-3              # smallest held sample that a ratio may divide by
 
@@ -121,20 +119,9 @@ def held_samples(t, y, p2, vdd, start, clocks):
     return detect.sample(t, y, first + 0.75 * CLOCK + np.arange(clocks) * CLOCK)
 
 
-def burst(start, clocks=BURST, half=X_DIFF / 2, edge=5e-9):
-    """PWL points of a square wave at a quarter of the clock, then zero."""
-    points, level = ["0 0"], 0.0
-    for k in range(clocks + 1):
-        step = start + k * CLOCK
-        new = half * (1 if (k // 2) % 2 == 0 else -1) if k < clocks else 0.0
-        points += ["%.9e %g" % (step, level), "%.9e %g" % (step + edge, new)]
-        level = new
-    return " ".join(points)
-
-
 def measure_start():
     """Time after which the burst has left both banks."""
-    return T_RELEASE + (BURST + 2) * CLOCK
+    return T_RELEASE + (integrators.BURST + 2) * CLOCK
 
 
 def deck(name, body, vdd, early=EARLY):
@@ -146,7 +133,7 @@ def deck(name, body, vdd, early=EARLY):
     head += [".include %s" % os.path.join(root, level) for level in LEVELS]
     text = (COMMON.format(vdd=vdd, t_enable=T_ENABLE, t_enable_edge=T_ENABLE + 100e-12,
                           t_release=T_RELEASE, t_release_edge=T_RELEASE + 100e-12,
-                          burst=burst(T_RELEASE + 0.75 * CLOCK))
+                          burst=integrators.burst(T_RELEASE + 0.75 * CLOCK))
             + body
             + ngspice.clock_ticks(t_stop)
             + CONTROL.format(name=name, t_stop=t_stop,

@@ -7,8 +7,8 @@
 The first drives integrator2 alone with a constant input over three pol
 periods. The virtual-ground common mode must return to VCMI after every
 bank reconnection, and the step must have settled at the end of p2. The
-second joins integrator2 and integrator3 with no input, starts from a
-charged bank, and fits the decay of the ring. The return of a charged bank
+second joins integrator2 and integrator3, rings them with a short burst
+into integrator2 once cal is low, and fits the decay of the ring. The return of a charged bank
 alone is the bank-return bench's figure.
 """
 
@@ -24,10 +24,13 @@ LEVELS = ["spice/phase_gen.spice", "spice/branch.spice", "spice/bank.spice",
           "spice/integrator2.spice", "spice/integrator3.spice"]
 T_ENABLE = 1e-6
 T_RELEASE = 8e-6          # cal low: bias settled, banks reset
-X_DIFF = 0.4              # constant differential input of the first run
+X_DIFF = 0.4              # first run's input, and the loop burst
 K_NOMINAL = 2 / 32
 LOOP_RADIUS = 0.98495812  # INT2-INT3 loop, from the difference equations
 CLOCK = 1e-6
+BURST = 4                 # clocks of square wave, two uses of each bank
+LOOP_FIT = 20e-6          # first held sample of the decay fit
+RING_FLOOR = 5e-3         # smallest ring amplitude at the start of the fit
 
 # Runs at the default trtol of 7 stopped with a time step too small at the
 # p2 edge after 20 to 95 us, as the whole-macro runs did. The stack nodes of
@@ -84,15 +87,18 @@ wrdata bank.txt v(outp)-v(outn) (v(xint.vgp)+v(xint.vgn))/2-v(vcmi) v(p2) v(en)
 """
 
 LOOP_RUN = """
-* INT2 and INT3 in a loop, V1 input at vocm, bank A of INT3 charged
-rzp    vocm zp 1k
-rzn    vocm zn 1k
+* INT2 and INT3 in a loop, burst into the V1 input
+exp    zps  0 vocm 0 1
+vzp    zpd  zps pwl({burst})
+rzp    zpd  zp  1k
+exn    zns  0 vocm 0 1
+vzn    zns  znd pwl({burst})
+rzn    znd  zn  1k
 xint2  zp zn v3p v3n i2p i2n ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
 +      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator2
 xint3  i2p i2n v3p v3n ib3 vcmi vocm p1 p1b p2 p2b p1e p2e
 +      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator3
 xld1   i2p i2n vgl vgl vcmi vocm p1 p1b p2 p2b p1e p2e vdd 0 branch units=4
-.ic v(xint3.xbank.oap)=0.45 v(xint3.xbank.oan)=0.15
 .control
 set num_threads=1
 save v(v3p) v(v3n) v(en)
@@ -101,6 +107,17 @@ wrdata loop.txt v(v3p)-v(v3n) v(en)
 .endc
 .end
 """
+
+
+def burst(start, clocks=BURST, half=X_DIFF / 2, edge=5e-9):
+    """PWL points of a square wave at a quarter of the clock, then zero."""
+    points, level = ["0 0"], 0.0
+    for k in range(clocks + 1):
+        step = start + k * CLOCK
+        new = half * (1 if (k // 2) % 2 == 0 else -1) if k < clocks else 0.0
+        points += ["%.9e %g" % (step, level), "%.9e %g" % (step + edge, new)]
+        level = new
+    return " ".join(points)
 
 
 def simulate(name, body, **values):
@@ -132,10 +149,14 @@ def bank_figures(data, vdd):
 
 def loop_figures(data):
     t, v3 = data[:, 0], data[:, 1]
-    times = 20e-6 + 0.3e-6 + np.arange(100) * CLOCK
+    times = LOOP_FIT + 0.3e-6 + np.arange(100) * CLOCK
     samples = detect.sample(t, v3, times)
     # two consecutive held samples carry the ring's amplitude at fs/4
     envelope = np.hypot(samples[0::2], samples[1::2])
+    if envelope[:4].max() < RING_FLOOR:
+        raise detect.MeasureError("the loop does not ring: %.3g V at the start of the fit"
+                                  % envelope[:4].max())
+    print("loop_ring_mv = %.2f" % (envelope[0] * 1e3))
     slope = np.polyfit(times[0::2], np.log(envelope), 1)[0]
     print("loop_tau_us = %.2f" % (-1e6 / slope))
     print("loop_tau_expected_us = %.2f" % (-1 / np.log(LOOP_RADIUS)))
@@ -148,8 +169,8 @@ def main():
     try:
         bank_figures(simulate("bank", BANK_RUN, half=X_DIFF / 2, t_stop=T_RELEASE + 15e-6,
                               **times), vdd)
-        loop_figures(simulate("loop", LOOP_RUN, t_stop=122e-6,
-                              **dict(times, t_release=0.5e-6, t_release_edge=0.5e-6 + 100e-12)))
+        loop_figures(simulate("loop", LOOP_RUN, t_stop=LOOP_FIT + 102e-6,
+                              burst=burst(T_RELEASE + 0.75 * CLOCK), **times))
     except (detect.MeasureError, ngspice.SimulationError) as error:
         sys.exit("integrators.py: %s" % error)
 

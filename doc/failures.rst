@@ -412,3 +412,24 @@ through the input switches. Both sets of switches are near threshold at
 cause is the latch's kick-back through their unequal resistance. The
 kick-back itself was not plotted. Fix: not built. The trim and its
 switches are to be redesigned with LR-4.
+
+A second try, outside the project, rebuilt the DAC from one unit cell
+(a 2.13 fF cap_cmim with a minimum transmission gate to each input) and
+made Ms1 to Ms8 equal transmission gates four times wider. The steps still
+alternated between about 1.1 and 2.1 mV at typ, with mismatch and without.
+A repeat test at typ without mismatch then showed that the trip point of
+one code moves by 0.45 mV with the path the bisection took (code 14 read
+-2.02, -2.27 and -2.48 mV), more positive after a run of low decisions and
+more negative after a run of high ones. The trip points therefore carry a
+memory of the comparator's recent decisions, and the per-code tables above
+mix it into the steps. Measured from the same bracket, the step from 14 to
+15 was 1.50 to 1.55 mV. The source of the memory (charge left from the
+trial clock's reset, or kick-back held on the inputs) is not found. With 5
+samples a corner the rebuilt trim gave steps of 1.04 to 1.11 mV at
+slow_cold (trim_lsb missed) and 1.78 to 1.87 mV at fast_hot, a residual of
+2.02 mV in one fast_hot sample, and 76 fF more on integrator3's output. The
+step still follows the input pair's I/gm, whose spread over the corners
+(1.7 to 1.8 times) is wider than the 1.73 times that the 1.1 to 1.9 mV
+window allows, so no capacitive trim on the inputs can meet LR-4 alone.
+That DAC also shared one mismatch draw among the copies of a bit, which the
+architecture does not allow. It was not taken.

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches import bankreturn, detect
+from benches import bankreturn, detect, integrators
 
 VDD = 1.2
 CLOCK = 1e-6
@@ -67,7 +67,7 @@ def test_held_samples_read_the_middle_of_p1():
 
 
 def test_burst_is_a_quarter_rate_square_wave_then_zero():
-    points = np.array(bankreturn.burst(0.75e-6, clocks=8, half=0.2).split(), dtype=float)
+    points = np.array(integrators.burst(0.75e-6, clocks=8, half=0.2).split(), dtype=float)
     t, v = points[0::2], points[1::2]
     middle = np.interp(1.25e-6 + np.arange(10) * CLOCK, t, v)
     assert middle == pytest.approx([0.2, 0.2, -0.2, -0.2, 0.2, 0.2, -0.2, -0.2, 0.0, 0.0])
