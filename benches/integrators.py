@@ -151,14 +151,18 @@ def loop_figures(data):
     t, v3 = data[:, 0], data[:, 1]
     times = LOOP_FIT + 0.3e-6 + np.arange(100) * CLOCK
     samples = detect.sample(t, v3, times)
-    # two consecutive held samples carry the ring's amplitude at fs/4
-    envelope = np.hypot(samples[0::2], samples[1::2])
-    if envelope[:4].max() < RING_FLOOR:
-        raise detect.MeasureError("the loop does not ring: %.3g V at the start of the fit"
-                                  % envelope[:4].max())
-    print("loop_ring_mv = %.2f" % (envelope[0] * 1e3))
-    slope = np.polyfit(times[0::2], np.log(envelope), 1)[0]
-    print("loop_tau_us = %.2f" % (-1e6 / slope))
+    ring = np.abs(samples[:4]).max()
+    if ring < RING_FLOOR:
+        raise detect.MeasureError("the loop does not ring: %.3g V at the start of the fit" % ring)
+    print("loop_ring_mv = %.2f" % (ring * 1e3))
+
+    # The loop's two pole pairs lie near fs/4 and beat, so the envelope of
+    # V3 alone does not decay evenly. Its held samples obey a fourth-order
+    # recurrence, whose roots are the poles, and the slowest one counts.
+    past = np.column_stack([samples[3 - k:len(samples) - 1 - k] for k in range(4)])
+    coefficients = np.linalg.lstsq(past, samples[4:], rcond=None)[0]
+    radius = np.abs(np.roots(np.r_[1.0, -coefficients])).max()
+    print("loop_tau_us = %.2f" % (-CLOCK * 1e6 / np.log(radius)))
     print("loop_tau_expected_us = %.2f" % (-1 / np.log(LOOP_RADIUS)))
 
 

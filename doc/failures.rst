@@ -433,3 +433,25 @@ step still follows the input pair's I/gm, whose spread over the corners
 window allows, so no capacitive trim on the inputs can meet LR-4 alone.
 That DAC also shared one mismatch draw among the copies of a bit, which the
 architecture does not allow. It was not taken.
+
+31. Loop-decay run without a ring
+---------------------------------
+
+The integrators bench started its INT2 and INT3 loop from an initial
+condition on INT3's bank (0.45 and 0.15 V). In power-down the bank's plates
+sit on the outputs, which the cal gate shorts together, and the virtual
+grounds sit near 0 V, so the charge had fallen to 0.7 mV within 100 ns and
+the loop held only microvolts when EN rose. The fit then read 139.6 us at
+typ (118.7 us in a later run) from residue. A run outside the project that
+rang the loop with the bank-return bench's burst after cal fell followed
+the difference equations within 0.31 mV on peaks of 44 mV over 40 clocks,
+so the early virtual-ground lines cost the loop no damping. Cause: the
+bench, not the circuit. Fix: the loop run is rung by a 4-clock burst into
+integrator2 after cal falls, and fails when the ring is below 5 mV at the
+start of its fit. Its two pole pairs (angles of 0.487 and 0.513 pi) beat,
+so the envelope of V3 alone gave 46.1 us at typ and 44.6 us at slow_cold.
+The fit is now a fourth-order recurrence on the held samples of V3, whose
+largest root gives 65.46 us at typ and 61.92 us at slow_cold (signoff sim
+integrators, refitted on the same runs' waveforms) against 65.98 us from
+the equations. At fast_hot the loop run stopped with a time step too small
+at 38.5 us, at a p2 edge, as in item 24.

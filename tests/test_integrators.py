@@ -10,10 +10,11 @@ CLOCK = 1e-6
 
 
 def held_ring(tau, amplitude=0.04, stop=130e-6):
-    """V3 held for each clock, ringing at fs/4 with the given decay."""
+    """V3 held for each clock, two pole pairs beating near fs/4."""
     t = np.arange(0, stop, 10e-9)
     clock = np.floor(t / CLOCK)
-    v3 = amplitude * np.exp(-clock * CLOCK / tau) * np.cos(np.pi / 2 * clock + 0.3)
+    decay = amplitude * np.exp(-clock * CLOCK / tau)
+    v3 = decay * (np.cos(0.513 * np.pi * clock + 0.3) + 0.6 * np.cos(0.487 * np.pi * clock))
     return np.column_stack([t, v3])
 
 
