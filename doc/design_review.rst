@@ -372,15 +372,20 @@ alone, and no whole-macro deck. Its findings are listed below.
        alone at 0.60 V (typ) and 0.55 V (fast_hot) moved its trip point by
        up to 9.5 mV or did not decide, against 0.5 mV at 0.87 V.
      - serious
-     - None yet. The logic must be held in reset until the supply is up,
-       not only the bias current, which needs a supply detector whose
-       threshold stays between about 0.9 and 1.05 V at every corner. The
-       detector on two R1 units was already marginal here (1.00 V at
-       slow_cold, 0.66 V at fast_hot), and it failed the normal enable in
-       5 of 20 samples at slow_cold (LR-1), so the new detector stays.
-     - Reviewer's runs of the bias cell on the ramp, nominal, at typ,
-       slow_cold, fast_hot and ff at -40 C, and of the comparator alone
-       with four mismatch seeds. Open.
+     - A supply detector in the bias cell holds the current detector's
+       output low until the supply is up. A pMOS diode, five and a half R1
+       units and an nMOS diode carry a current that a mirror compares with
+       half the bias current, so the trip is VSG + VGS + 2.75 times the
+       core's voltage on R1. The diodes fall and that voltage rises from
+       slow_cold to fast_hot by about the same 120 mV. Shorting the half
+       unit once the supply is up gives the hysteresis. It adds 3.4 uA at
+       typ while enabled and 0.16 nA in power-down.
+     - Supply_trip bench (signoff sim supply_trip, 100 us ramp, 20
+       samples): 0.886 to 1.015 V at typ, 0.903 to 1.021 V at slow_cold
+       and 0.888 to 1.026 V at fast_hot, against the own row supply_trip
+       of 0.9 to 1.05 V, so one sample at typ and one at fast_hot miss
+       (design failure 32). Without mismatch 0.976, 0.985 and 0.984 V.
+       Open.
    * - RV-9
      - The vocm_level row cannot fail, because one source drives both
        inputs.

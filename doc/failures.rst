@@ -455,3 +455,23 @@ largest root gives 65.46 us at typ and 61.92 us at slow_cold (signoff sim
 integrators, refitted on the same runs' waveforms) against 65.98 us from
 the equations. At fast_hot the loop run stopped with a time step too small
 at 38.5 us, at a p2 edge, as in item 24.
+
+32. Supply detector's trip under mismatch
+-----------------------------------------
+
+The supply detector of design review RV-8 trips at 0.976, 0.985 and
+0.984 V at typ, slow_cold and fast_hot without mismatch, but its 20
+samples spread with a sigma of 33 to 37 mV, and one sample at typ
+(0.886 V) and one at fast_hot (0.888 V) trip below 0.9 V. A run outside
+the project put a 5 mV offset on one gate at a time. Per sigma of each
+device's threshold, the core's M1 moves the trip by 22 mV, because it
+sets the bias current and is the reference that the half-current mirror
+M41 copies, and M41 by 16.5 mV. The detector's own diodes add less than
+6 mV each. A second try repeated M40 and M41 four times and the core's
+M1 to M4 and R1 once. It brought sigma down to 24 to 27 mV (0.924 to
+1.036 V over 20 samples a corner) for 8.9 uA more, and one fast_hot sample
+stopped with a time step too small at the trip, where the hysteresis loop
+snaps with both inverters at mid-rail. That try was not taken. Cause: the
+core's M1 is too small to set a threshold to 25 mV at 1 sigma. Fix: not
+found yet. A reference for M41 that does not pass through M1, or more
+core area, is the next step.

@@ -6,7 +6,7 @@ S {}
 E {}
 T {------------------------------------------------------------
 bias.sch
-Constant-gm bias, start-up, references and current detector
+Constant-gm bias, references, current and supply detectors
 ------------------------------------------------------------} -800 -700 0 0 0.35 0.35 {}
 T {ports} -800 -480 0 0 0.3 0.3 {}
 C {ipin.sym} -760 -420 0 0 {name=p1 lab=en}
@@ -275,3 +275,103 @@ C {lab_pin.sym} 2860 -600 0 0 {name=l156 lab=en_n}
 C {lab_pin.sym} 2900 -570 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 2900 -600 0 0 {name=l158 lab=vss}
 T {minimum, holds vocm in power-down} 2920 -560 0 0 0.2 0.2 {}
+
+T {supply detector} 3600 -320 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3640 -200 0 0 {name=M35 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3660 -170 0 0 {name=l1001 lab=supply_gate}
+C {lab_pin.sym} 3620 -200 0 0 {name=l1002 lab=supply_gate}
+C {lab_pin.sym} 3660 -230 0 0 {name=l1003 lab=vdd}
+C {lab_pin.sym} 3660 -200 0 0 {name=l1004 lab=vdd}
+T {diode, same size as M4} 3680 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3880 -200 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3900 -170 0 0 {name=l1005 lab=supply_gate}
+C {lab_pin.sym} 3860 -200 0 0 {name=l1006 lab=en}
+C {lab_pin.sym} 3900 -230 0 0 {name=l1007 lab=vdd}
+C {lab_pin.sym} 3900 -200 0 0 {name=l1008 lab=vdd}
+T {minimum, clamp only} 3920 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3660 0 0 0 {name=R8 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 -30 0 0 {name=l1009 lab=supply_gate}
+C {lab_pin.sym} 3660 30 0 0 {name=l1010 lab=supply_r1}
+T {R8 to R12 are five R1 units} 3700 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3660 200 0 0 {name=R9 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 170 0 0 {name=l1011 lab=supply_r1}
+C {lab_pin.sym} 3660 230 0 0 {name=l1012 lab=supply_r2}
+C {sg13g2_pr/rppd.sym} 3660 400 0 0 {name=R10 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 370 0 0 {name=l1013 lab=supply_r2}
+C {lab_pin.sym} 3660 430 0 0 {name=l1014 lab=supply_r3}
+C {sg13g2_pr/rppd.sym} 3660 600 0 0 {name=R11 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 570 0 0 {name=l1015 lab=supply_r3}
+C {lab_pin.sym} 3660 630 0 0 {name=l1016 lab=supply_r4}
+C {sg13g2_pr/rppd.sym} 3660 800 0 0 {name=R12 w=0.5u l=65u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 770 0 0 {name=l1017 lab=supply_r4}
+C {lab_pin.sym} 3660 830 0 0 {name=l1018 lab=supply_r5}
+C {sg13g2_pr/rppd.sym} 3660 1000 0 0 {name=R13 w=0.5u l=32.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3660 970 0 0 {name=l1019 lab=supply_r5}
+C {lab_pin.sym} 3660 1030 0 0 {name=l1020 lab=supply_diode}
+T {half unit, shorted by M37 once the supply is up} 3700 980 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3880 1000 0 0 {name=M37 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3900 970 0 0 {name=l1021 lab=supply_r5}
+C {lab_pin.sym} 3860 1000 0 0 {name=l1022 lab=supply_ok}
+C {lab_pin.sym} 3900 1030 0 0 {name=l1023 lab=supply_diode}
+C {lab_pin.sym} 3900 1000 0 0 {name=l1024 lab=vss}
+T {hysteresis switch, 2u for the cold corner} 3920 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 1200 0 0 {name=M38 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 1170 0 0 {name=l1025 lab=supply_diode}
+C {lab_pin.sym} 3620 1200 0 0 {name=l1026 lab=supply_diode}
+C {lab_pin.sym} 3660 1230 0 0 {name=l1027 lab=supply_foot}
+C {lab_pin.sym} 3660 1200 0 0 {name=l1028 lab=vss}
+T {one M1 unit} 3680 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3640 1400 0 0 {name=M39 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3660 1370 0 0 {name=l1029 lab=supply_foot}
+C {lab_pin.sym} 3620 1400 0 0 {name=l1030 lab=en}
+C {lab_pin.sym} 3660 1430 0 0 {name=l1031 lab=vss}
+C {lab_pin.sym} 3660 1400 0 0 {name=l1032 lab=vss}
+T {wide switch, drops under 5 mV} 3680 1440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4120 -200 0 0 {name=M40 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4140 -170 0 0 {name=l1033 lab=supply_sense}
+C {lab_pin.sym} 4100 -200 0 0 {name=l1034 lab=supply_gate}
+C {lab_pin.sym} 4140 -230 0 0 {name=l1035 lab=vdd}
+C {lab_pin.sym} 4140 -200 0 0 {name=l1036 lab=vdd}
+T {1:1 with M35} 4160 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 0 0 0 {name=M41 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4140 -30 0 0 {name=l1037 lab=supply_sense}
+C {lab_pin.sym} 4100 0 0 0 {name=l1038 lab=nbias}
+C {lab_pin.sym} 4140 30 0 0 {name=l1039 lab=vss}
+C {lab_pin.sym} 4140 0 0 0 {name=l1040 lab=vss}
+T {half M1, trips at half the bias current} 4160 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4360 0 0 0 {name=M42 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4380 -30 0 0 {name=l1041 lab=supply_sense}
+C {lab_pin.sym} 4340 0 0 0 {name=l1042 lab=en_n}
+C {lab_pin.sym} 4380 30 0 0 {name=l1043 lab=vss}
+C {lab_pin.sym} 4380 0 0 0 {name=l1044 lab=vss}
+T {minimum, clamp only} 4400 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4600 -200 0 0 {name=M43 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4620 -170 0 0 {name=l1045 lab=supply_sense_n}
+C {lab_pin.sym} 4580 -200 0 0 {name=l1046 lab=supply_sense}
+C {lab_pin.sym} 4620 -230 0 0 {name=l1047 lab=vdd}
+C {lab_pin.sym} 4620 -200 0 0 {name=l1048 lab=vdd}
+T {minimum inverter} 4640 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 0 0 0 {name=M44 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4620 -30 0 0 {name=l1049 lab=supply_sense_n}
+C {lab_pin.sym} 4580 0 0 0 {name=l1050 lab=supply_sense}
+C {lab_pin.sym} 4620 30 0 0 {name=l1051 lab=vss}
+C {lab_pin.sym} 4620 0 0 0 {name=l1052 lab=vss}
+T {minimum inverter} 4640 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4840 -200 0 0 {name=M45 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 4860 -170 0 0 {name=l1053 lab=supply_ok}
+C {lab_pin.sym} 4820 -200 0 0 {name=l1054 lab=supply_sense_n}
+C {lab_pin.sym} 4860 -230 0 0 {name=l1055 lab=vdd}
+C {lab_pin.sym} 4860 -200 0 0 {name=l1056 lab=vdd}
+T {minimum inverter} 4880 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4840 0 0 0 {name=M46 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4860 -30 0 0 {name=l1057 lab=supply_ok}
+C {lab_pin.sym} 4820 0 0 0 {name=l1058 lab=supply_sense_n}
+C {lab_pin.sym} 4860 30 0 0 {name=l1059 lab=vss}
+C {lab_pin.sym} 4860 0 0 0 {name=l1060 lab=vss}
+T {minimum inverter} 4880 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5080 0 0 0 {name=M47 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5100 -30 0 0 {name=l1061 lab=detect}
+C {lab_pin.sym} 5060 0 0 0 {name=l1062 lab=supply_sense_n}
+C {lab_pin.sym} 5100 30 0 0 {name=l1063 lab=vss}
+C {lab_pin.sym} 5100 0 0 0 {name=l1064 lab=vss}
+T {holds detect low until the supply is up} 5120 40 0 0 0.2 0.2 {}

@@ -16,9 +16,15 @@ The signal chain and its control are shown below.
                   ^  |          ^   |          |              ^  trim[4:0], cal, thr
                   +--+----------+   +----------+              |
  CLK --> clock gate --> phase generator --> p1 p2 p1e p2e, bank lines, strobe
- EN  --> bias (constant-gm, start-up, bias_ok) --> ib1..ib3, VCMI
+ EN  --> bias (constant-gm, start-up, current and supply detectors, bias_ok) --> ib1..ib3, VCMI
  INP/INN --> bias (common mode) --> VOCM
 ```
+
+bias_ok, which releases the offset search, is asserted once the bias
+current has passed its trip point and VDD has passed about 0.98 V. The
+supply detector compares a diode and resistor string with half the bias
+current, so its threshold holds across the corners, and it has 11 to 39 mV
+of hysteresis.
 
 VOCM is the input's common mode, taken from INP and INN by two matched
 219 kOhm resistors behind switches that open in power-down. The op-amp
@@ -130,6 +136,7 @@ because it would add half an hour of CPU time to CI.
 | residual_corners | at most 2 mV, 20 samples | 1.23 mV, 2.48 mV (3 of 20 over), 2.02 mV (1 of 20 over) (pending) | typ, slow_cold, fast_hot | schematic | offset |
 | bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all 100, at each corner | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
 | vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V, 0.6009 to 0.6020 V, 0.5994 to 0.6003 V | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
+| supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V, 0.903 to 1.021 V, 0.888 to 1.026 V (pending, one sample each below 0.9 V at typ and fast_hot) | typ, slow_cold, fast_hot | schematic | supply_trip (signoff sim) |
 | macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
 | slow_bias_ready | at most 25 us | 22.5 us, with bias_ok 10.5 us after enable | slow_cold | schematic | slowbias |
 | trim_lsb | 1.1 to 1.9 mV | 1.40 to 1.48 mV | typ | schematic | offset |
