@@ -30,6 +30,7 @@ LOOP_RADIUS = 0.98495812  # INT2-INT3 loop, from the difference equations
 CLOCK = 1e-6
 BURST = 4                 # clocks of square wave, two uses of each bank
 LOOP_FIT = 20e-6          # first held sample of the decay fit
+LOOP_CLOCKS = 40          # held samples in the fit
 RING_FLOOR = 5e-3         # smallest ring amplitude at the start of the fit
 
 # Runs at the default trtol of 7 stopped with a time step too small at the
@@ -149,7 +150,7 @@ def bank_figures(data, vdd):
 
 def loop_figures(data):
     t, v3 = data[:, 0], data[:, 1]
-    times = LOOP_FIT + 0.3e-6 + np.arange(100) * CLOCK
+    times = LOOP_FIT + 0.3e-6 + np.arange(LOOP_CLOCKS) * CLOCK
     samples = detect.sample(t, v3, times)
     ring = np.abs(samples[:4]).max()
     if ring < RING_FLOOR:
@@ -173,7 +174,7 @@ def main():
     try:
         bank_figures(simulate("bank", BANK_RUN, half=X_DIFF / 2, t_stop=T_RELEASE + 15e-6,
                               **times), vdd)
-        loop_figures(simulate("loop", LOOP_RUN, t_stop=LOOP_FIT + 102e-6,
+        loop_figures(simulate("loop", LOOP_RUN, t_stop=LOOP_FIT + (LOOP_CLOCKS + 2) * CLOCK,
                               burst=burst(T_RELEASE + 0.75 * CLOCK), **times))
     except (detect.MeasureError, ngspice.SimulationError) as error:
         sys.exit("integrators.py: %s" % error)

@@ -298,6 +298,18 @@ by the start flop, the quiet run at slow_cold went on to 251.05 us before
 stopping in the same way, and the final fast_hot tone run stopped at
 87.51 us, 13 ns after a falling clock edge.
 
+The integrators bench's loop run at fast_hot stopped in the same way at
+38.513 us, 13 ns after a falling clock edge, and a diagnosis outside the
+project read every node there. Nothing floats or fights. The event in
+progress is the phase generator's mid1 falling at 0.6 V/ns from the slow
+gap1_n delay node (0.064 V/ns), with two of its loads at their switching
+points, and Newton found no point at any step size, as in items 27 and 28.
+The same event passed one period earlier from nearly the same state.
+Rebuilding mid1 with two inverters behind its gate took the run to its end
+at 122 us, but hanging the same inverters on gap1_n while mid1 stayed slow
+also passed that edge, so the change is not shown to be the cause. The
+other delay nodes (gap2, hold, late, strobe) drive logic in the same way.
+
 25. Integrator loop at slow_cold
 --------------------------------
 
@@ -453,8 +465,12 @@ so the envelope of V3 alone gave 46.1 us at typ and 44.6 us at slow_cold.
 The fit is now a fourth-order recurrence on the held samples of V3, whose
 largest root gives 65.46 us at typ and 61.92 us at slow_cold (signoff sim
 integrators, refitted on the same runs' waveforms) against 65.98 us from
-the equations. At fast_hot the loop run stopped with a time step too small
-at 38.5 us, at a p2 edge, as in item 24.
+the equations. The fit then held 100 samples, and the typ loop run of a
+loaded CI machine passed its 30-minute limit, so it now holds 40 (65.46 us
+at typ in signoff sim, 62.27 us at slow_cold refitted on the CI run's
+waveform) and the loop run is half as long. At fast_hot the loop run
+stopped with a time step too small at 38.5 us, 13 ns after a falling clock
+edge, as in item 24.
 
 32. Supply detector's trip under mismatch
 -----------------------------------------

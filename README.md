@@ -124,12 +124,16 @@ sequence or a trim bit differs from the comparator's decision on its
 clock, and the quiet run fails when READY never rises.
 
 The project adds its own rows for the windows that the design review asks
-for. They are listed below in the same form. The integrators bench fails
-its operating point at slow_cold in sign-off. The same deck with the 1 TOhm
-rshunt of the whole-macro deck added to its options ran there outside
-sign-off (`signoff sim signoff/naktone.toml integrators --corner slow_cold
--j 1`, 32 minutes), and those figures are marked below. It stays out of sign-off
-because it would add half an hour of CPU time to CI.
+for. They are listed below in the same form. The integrators bench now
+carries the 1 TOhm rshunt of the whole-macro deck, so its operating point
+converges at slow_cold. At fast_hot it stops with a time step too small
+near a clock edge (design failure 24), so it prints no figure there. The
+loop run is rung by a burst after cal falls, and its decay is read from
+the roots of a fourth-order recurrence on 40 held samples of V3 (design
+failure 31). The typ figures are from `signoff sim signoff/naktone.toml
+integrators --corner typ` on the present bench. The slow_cold loop figure
+was refitted with the 40-sample fit on the waveform of the last
+`.ci/run`, whose loop run still held 100 samples.
 
 | Row | Limit | Figure | Corner | Source | Run |
 |---|---|---|---|---|---|
@@ -148,9 +152,11 @@ because it would add half an hour of CPU time to CI.
 | vg_line_errors | 0 | 0 | typ, slow_cold, fast_hot | schematic | phases |
 | phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
-| virtual_ground | at most 20 mV | 13.6 mV, 2.39 mV (loop run then stopped); 18.8 mV outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
-| settling | at most 0.1% | 0.000%, 0.000% (loop run then stopped); 0.003% outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
-| loop_decay | 59.4 to 72.6 us | 139.6 us, loop run stopped at 116.5 us; 388 us outside sign-off (pending) | typ, fast_hot; slow_cold | schematic | integrators |
+| virtual_ground | at most 20 mV | 13.7 mV, 21.2 mV (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
+| settling | at most 0.1% | 0.000%, 0.006%, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
+| loop_decay | 59.4 to 72.6 us | 65.46 us, 62.27 us, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
+| opamp_gain | at least 60 dB | 66.97 dB, 67.75 dB, 65.14 dB | typ, slow_cold, fast_hot | schematic | stability (signoff sim) |
+| centre_gain | 5.5 to 6.5 dB | 5.91 dB at typ (signoff sim), not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 
 The bankreturn bench runs integrator2 and integrator3 alone, each with
 its real bias, phases and next-stage branches, resets the banks, charges
