@@ -36,15 +36,7 @@ EARLY = ["a0e", "b0e", "a1e", "b1e"]
 # The options and the time-step guard are the integrators bench's, because
 # at the default trtol the first clock edge stopped with a time step too
 # small on clk.
-COMMON = integrators.OPTIONS + integrators.SETUP + """
-* burst through 1 kOhm around vocm, steps in the middle of p1
-exp    zps  0 vocm 0 1
-vzp    zpd  zps pwl({burst})
-rzp    zpd  zp  1k
-exn    zns  0 vocm 0 1
-vzn    zns  znd pwl({burst})
-rzn    znd  zn  1k
-
+COMMON = integrators.OPTIONS + integrators.SETUP + integrators.BURST_SOURCE + """
 * next-stage branches on a held virtual ground
 vload  vgl  0 0.35
 """

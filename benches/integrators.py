@@ -87,14 +87,18 @@ wrdata bank.txt v(outp)-v(outn) (v(xint.vgp)+v(xint.vgn))/2-v(vcmi) v(p2) v(en)
 .end
 """
 
-LOOP_RUN = """
-* INT2 and INT3 in a loop, burst into the V1 input
+# burst through 1 kOhm around vocm, shared with the bank-return bench
+BURST_SOURCE = """
 exp    zps  0 vocm 0 1
 vzp    zpd  zps pwl({burst})
 rzp    zpd  zp  1k
 exn    zns  0 vocm 0 1
 vzn    zns  znd pwl({burst})
 rzn    znd  zn  1k
+"""
+
+LOOP_RUN = BURST_SOURCE + """
+* INT2 and INT3 in a loop, burst into the V1 input
 xint2  zp zn v3p v3n i2p i2n ib2 vcmi vocm p1 p1b p2 p2b p1e p2e
 +      a0 a0b a1 a1b b0 b0b b1 b1b a0e a1e b0e b1e cal calb en vdd 0 integrator2
 xint3  i2p i2n v3p v3n ib3 vcmi vocm p1 p1b p2 p2b p1e p2e

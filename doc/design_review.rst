@@ -194,11 +194,12 @@ are listed below.
        high, and set at the fall of mid1, gates each bank line for the
        virtual-ground nMOS.
      - Bankreturn bench, own rows bank_return_int2 and bank_return_int3:
-       0.99975, 0.99967 and 0.99972 for integrator2 and 0.94101, 0.94108
-       and 0.94099 for integrator3 at typ, fast_hot and slow_cold, met.
-       The transistors' centre gain with the early lines is 5.94 dB at
-       typ in the tone run of the last .ci/run, met at typ; the other
-       corners are pending with the whole macro.
+       0.99975 and 0.94101 at typ, met. At slow_cold 0.99845 and 0.94018
+       since VOCM moved to 0.6 V (design failure 33), and at fast_hot the
+       run stopped near a clock edge, both pending. The own row
+       centre_gain holds the transistors' centre gain to 5.5 to 6.5 dB.
+       It is 5.91 dB at typ in the tone run of the last .ci/run, and the
+       other corners are pending with the whole macro.
    * - LR-4
      - The trim step follows the StrongARM pair's I/gm over the corners.
      - serious

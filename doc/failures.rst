@@ -491,3 +491,20 @@ snaps with both inverters at mid-rail. That try was not taken. Cause: the
 core's M1 is too small to set a threshold to 25 mV at 1 sigma. Fix: not
 found yet. A reference for M41 that does not pass through M1, or more
 core area, is the next step.
+
+33. Bank return at slow_cold with VOCM at 0.6 V
+-----------------------------------------------
+
+Once VOCM came from the input's 0.6 V common mode (design review LR-5)
+instead of VDD/2, the bank-return bench at slow_cold read 0.99845 for
+integrator2 and 0.94018 for integrator3, below the own rows' 0.999 and
+0.94026 (worst samples 0.349% and 0.239%). The same bench gave 0.99972 and
+0.94099 on the last version with VDD/2 (commit c379b0a), and the same
+misses on the version with the new bias and the old bench options (commit
+917cdf2), so the bias change moved it and neither the bench's options nor
+the supply detector did. At slow_cold VOCM is now 0.6 V against 0.54 V
+with a 1.08 V supply, where both halves of a transmission gate on the
+output side are nearest their thresholds (tgate_ron 16.6 kOhm there), so
+the likely cause is those gates' resistance at the bank reconnection. It
+was not shown by a run. The virtual-ground error at slow_cold rose to
+21.2 mV in the same runs. Fix: not built.

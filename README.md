@@ -67,17 +67,17 @@ reasons.
 | detect | at least 1 trip per tone period | 2 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 | quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
 | calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
-| bias_startup | at most 10 us | 0.082 us, 0.119 us, 0.078 us | typ, slow_cold, fast_hot | schematic | startup |
+| bias_startup | at most 10 us | 0.073 us, 0.123 us, 0.086 us | typ, slow_cold, fast_hot | schematic | startup |
 | residual_offset | at most 2 mV | 1.23 mV, worst of 20 samples | typ | schematic | offset |
-| phase_margin | at least 55 deg | 79.0 deg, 69.2 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
+| phase_margin | at least 55 deg | 79.0 deg, 73.4 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
 | stopband | at least 40 dB | not built (pending) | every corner | model | response |
 | gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
-| active_current | at most 250 uA | 137.9 uA | typ | schematic | tone |
-| powerdown_current | at most 200 nA | 56.8 nA | typ | schematic | idle |
+| active_current | at most 250 uA | 138.3 uA | typ | schematic | tone |
+| powerdown_current | at most 200 nA | 56.9 nA | typ | schematic | idle |
 | logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
-| detect_30mv (stretch) | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
-| duty_current (stretch) | at most 5 uA | 1.41 uA | typ | schematic | tone |
+| detect_30mv (stretch) | at least 1 trip per tone period | not measured, the run stopped with a time step too small at 255.0 us | typ | schematic | tone |
+| duty_current (stretch) | at most 5 uA | 1.43 uA | typ | schematic | tone |
 
 The whole macro was also run at the other corners with `make corners`
 targets, outside sign-off, on 2026-12-23. The fast_hot runs used the netlist
@@ -142,11 +142,11 @@ was refitted with the 40-sample fit on the waveform of the last
 | vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V, 0.6009 to 0.6020 V, 0.5994 to 0.6003 V | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
 | supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V, 0.903 to 1.021 V, 0.888 to 1.026 V (pending, one sample each below 0.9 V at typ and fast_hot) | typ, slow_cold, fast_hot | schematic | supply_trip (signoff sim) |
 | macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
-| slow_bias_ready | at most 25 us | 22.5 us, with bias_ok 10.5 us after enable | slow_cold | schematic | slowbias |
+| slow_bias_ready | at most 25 us | 21.5 us, with bias_ok 10.4 us after enable | slow_cold | schematic | slowbias |
 | trim_lsb | 1.1 to 1.9 mV | 1.40 to 1.48 mV | typ | schematic | offset |
 | trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
-| bank_return_int2 | 0.999 to 1.001 | 0.99975, 0.99972, 0.99967 | typ, slow_cold, fast_hot | schematic | bankreturn |
-| bank_return_int3 | 0.94026 to 0.94214 | 0.94101, 0.94099, 0.94108 | typ, slow_cold, fast_hot | schematic | bankreturn |
+| bank_return_int2 | 0.999 to 1.001 | 0.99975, 0.99845 (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | bankreturn |
+| bank_return_int3 | 0.94026 to 0.94214 | 0.94101, 0.94018 (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | bankreturn |
 | vg_line_lead | at least 1.0 ns | 2.88 ns, 4.66 ns, 1.91 ns | typ, slow_cold, fast_hot | schematic | phases |
 | vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.30 ns, 0.54 and 5.11 ns, 0.22 and 2.39 ns | typ, slow_cold, fast_hot | schematic | phases |
 | vg_line_errors | 0 | 0 | typ, slow_cold, fast_hot | schematic | phases |
@@ -155,8 +155,8 @@ was refitted with the 40-sample fit on the waveform of the last
 | virtual_ground | at most 20 mV | 13.7 mV, 21.2 mV (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
 | settling | at most 0.1% | 0.000%, 0.006%, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
 | loop_decay | 59.4 to 72.6 us | 65.46 us, 62.27 us, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
-| opamp_gain | at least 60 dB | 66.97 dB, 67.75 dB, 65.14 dB | typ, slow_cold, fast_hot | schematic | stability (signoff sim) |
-| centre_gain | 5.5 to 6.5 dB | 5.91 dB at typ (signoff sim), not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+| opamp_gain | at least 60 dB | 66.97 dB, 67.75 dB, 65.14 dB | typ, slow_cold, fast_hot | schematic | stability |
+| centre_gain | 5.5 to 6.5 dB | 5.91 dB at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
 
 The bankreturn bench runs integrator2 and integrator3 alone, each with
 its real bias, phases and next-stage branches, resets the banks, charges
@@ -227,7 +227,7 @@ between. The figures below are CPU seconds per simulated microsecond.
 
 | Corner | CPU s per us | Run |
 |---|---|---|
-| typ | 15.8 to 15.9 | tone and quiet benches, 262 us each, in the last `.ci/run` |
+| typ | 16.8 to 17.6 | tone and quiet benches, 262 us each, in the last `.ci/run` |
 | slow_cold | not measured: the run stops with a time step too small at 38 us | tone and quiet benches in `make corners` |
 | fast_hot | 13.3 | 12.5 us slice of the tone deck |
 
@@ -237,7 +237,9 @@ because the phase generator's cells see many short steps around each
 edge and the kit's transistor model is costly per point (the design review's
 DR-8). Sign-off therefore simulates the macro at typ only. The wall time of
 a whole `.ci/run` on a clean clone on this 8-core machine was 77 minutes
-(4625 s), of which the whole-macro runs at typ took about 75.
+(4625 s), of which the whole-macro runs at typ took about 75. The last
+one took 91 minutes (5446 s in sign-off), because a second CI run shared
+the machine for its first 20 minutes.
 
 Where the breakpoints come from is now known: ngspice's charge tolerance
 of 10 fC is more than a standard cell's internal node holds, so its step
