@@ -8,8 +8,8 @@ The first drives integrator2 alone with a constant input over three pol
 periods. The virtual-ground common mode must return to VCMI after every
 bank reconnection, and the step must have settled at the end of p2. The
 second joins integrator2 and integrator3, rings them with a short burst
-into integrator2 once cal is low, and fits the decay of the ring. The return of a charged bank
-alone is the bank-return bench's figure.
+into integrator2 once cal is low, and fits the decay of the ring. The
+return of a charged bank alone is the bank-return bench's figure.
 """
 
 import os
