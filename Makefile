@@ -6,7 +6,8 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/naktone.toml
-BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases tgate bias_ok
+BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases views tgate \
+              bias_ok supply_trip
 CORNERS    := typ slow_cold fast_hot
 JOBS       ?= $(shell nproc)
 
@@ -52,8 +53,10 @@ $(GATES): rtl/offset_search.sv synth/search.ys synth/gates_spice.py
 typ: all
 	@$(MAKE) --no-print-directory -O -j$(JOBS) $(addprefix run-typ-,$(BENCHES))
 
+# Sign-off runs the long benches off typ on the timed phase view. This
+# target keeps every cell at transistor level at every corner.
 corners: all
-	@NAKTONE_ALL_CORNERS=1 $(MAKE) --no-print-directory -O -j$(JOBS) \
+	@NAKTONE_PHASES=transistor $(MAKE) --no-print-directory -O -j$(JOBS) \
 	    $(foreach corner,$(CORNERS),$(addprefix run-$(corner)-,$(BENCHES))) \
 	    run-slow_cold-slowbias
 
@@ -65,7 +68,7 @@ run-%:
 # Each block's shortest bench once at the crossings that the corners leave
 # out: fast and hot at 1.08 V, slow and hot at 1.08 V, and passives against
 # transistors from the crossings configuration. Not part of CI.
-CROSS_BENCHES := startup bias_ok stability tgate phases offset
+CROSS_BENCHES := startup bias_ok supply_trip stability tgate phases offset
 CROSS_CONFIG  := crossings/naktone_crossings.toml
 CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_cold_bcs+kit fast_hot_wcs+kit
 
@@ -75,7 +78,7 @@ crossings: all
 
 # cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter. The
 # benches whose rows are all mismatch rows take a few samples.
-CROSS_SAMPLED := bias_ok offset
+CROSS_SAMPLED := bias_ok supply_trip offset
 CROSS_SAMPLES := 5
 
 cross-%:

@@ -288,13 +288,24 @@ def startup(path):
 
 def phases(path, cycles=4):
     time, wave = read_wrdata(path, PHASES)
+    return phase_figures(time, wave, cycles)
+
+
+def phase_figures(time, wave, cycles=4):
+    """Gap, lead, bank-line and strobe figures of the phase generator's lines.
+
+    wave holds every line of PHASES. The supply figures need vdd and i_dut,
+    and a record without i_dut gives the line figures alone.
+    """
     level = 0.5 * np.median(wave["vdd"])
     start = first_crossing(time, wave["en"], level, "rise", time[0])
     first = first_crossing(time, wave["p1"], level, "rise", start)
-    idle = -mean_between(time, wave["i_dut"], time[0] + 0.1 * (start - time[0]), start - 0.05 * (start - time[0]))
-    before = start - 0.05 * (start - time[0])
-    wrong = [name for name in PHASES[3:-1]
-             if is_high(time, wave[name], level, before) != (name in POWER_DOWN_HIGH)]
+    supply = "i_dut" in wave
+    if supply:
+        idle = -mean_between(time, wave["i_dut"], time[0] + 0.1 * (start - time[0]), start - 0.05 * (start - time[0]))
+        before = start - 0.05 * (start - time[0])
+        wrong = [name for name in PHASES[3:-1]
+                 if is_high(time, wave[name], level, before) != (name in POWER_DOWN_HIGH)]
 
     # The held lines fall together at enable, while cal still resets the
     # banks, so the running checks start at the first gated clock.
@@ -343,26 +354,109 @@ def phases(path, cycles=4):
             vg_rise.append(rise - before[-1])
     if not vg_rise:
         raise MeasureError("no early line rises before a p2")
-    period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
-    stop = first + cycles * period
-    return [("gap_min_ns", gaps.min() * 1e9),
-            ("gap_max_ns", gaps.max() * 1e9),
-            ("early_ns", leads.min() * 1e9),
-            ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
-            ("bank_lead_ns", min(lead) * 1e9),
-            ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
-            ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
-            ("vg_lead_ns", vg_lead.min() * 1e9),
-            ("vg_after_p1e_ns", vg_after.min() * 1e9),
-            ("vg_rise_lead_ns", min(vg_rise) * 1e9),
-            ("vg_state_errors", bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
-            ("ckc_delay_ns", min(strobe) * 1e9),
-            ("ckc_lead_ns", strobe_end.min() * 1e9),
-            ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),
-                                 pulse_widths(time, wave["p2"], level).min()) * 1e9),
-            ("idle_state_errors", len(wrong)),
-            ("i_phase_ua", -mean_between(time, wave["i_dut"], first, stop) * 1e6),
-            ("i_idle_na", idle * 1e9)]
+    figures = [("gap_min_ns", gaps.min() * 1e9),
+               ("gap_max_ns", gaps.max() * 1e9),
+               ("early_ns", leads.min() * 1e9),
+               ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
+               ("bank_lead_ns", min(lead) * 1e9),
+               ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
+               ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
+               ("vg_lead_ns", vg_lead.min() * 1e9),
+               ("vg_after_p1e_ns", vg_after.min() * 1e9),
+               ("vg_rise_lead_ns", min(vg_rise) * 1e9),
+               ("vg_state_errors", bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
+               ("ckc_delay_ns", min(strobe) * 1e9),
+               ("ckc_lead_ns", strobe_end.min() * 1e9),
+               ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),
+                                    pulse_widths(time, wave["p2"], level).min()) * 1e9)]
+    if supply:
+        period = np.median(np.diff(crossings(time, wave["gclk"], level, "rise")))
+        stop = first + cycles * period
+        figures += [("idle_state_errors", len(wrong)),
+                    ("i_phase_ua", -mean_between(time, wave["i_dut"], first, stop) * 1e6),
+                    ("i_idle_na", idle * 1e9)]
+    return figures
+
+
+# ---------------------------------------------------------------- two views
+
+BANK_LINES  = ["a0", "b0", "a1", "b1"]
+EARLY_LINES = ["a0e", "b0e", "a1e", "b1e"]
+
+# paired edges that set the charge transfer: each edge of the second group
+# against the latest edge of the first before it
+PAIRS = [
+    ("p1e_p1_rise",     ["p1e"], "rise", ["p1"], "rise"),
+    ("p1e_p1_fall",     ["p1e"], "fall", ["p1"], "fall"),
+    ("p2e_p2_rise",     ["p2e"], "rise", ["p2"], "rise"),
+    ("p2e_p2_fall",     ["p2e"], "fall", ["p2"], "fall"),
+    ("p1b_p1_rise",     ["p1b"], "fall", ["p1"], "rise"),
+    ("p1b_p1_fall",     ["p1b"], "rise", ["p1"], "fall"),
+    ("p2b_p2_rise",     ["p2b"], "fall", ["p2"], "rise"),
+    ("p2b_p2_fall",     ["p2b"], "rise", ["p2"], "fall"),
+    ("p1_p2_gap",       ["p1"], "fall", ["p2"], "rise"),
+    ("p2_p1_gap",       ["p2"], "fall", ["p1"], "rise"),
+    ("p1_bank_fall",    ["p1"], "fall", BANK_LINES, "fall"),
+    ("bank_rise_p2",    BANK_LINES, "rise", ["p2"], "rise"),
+    ("early_bank_fall", EARLY_LINES, "fall", BANK_LINES, "fall"),
+    ("p1e_early_fall",  ["p1e"], "fall", EARLY_LINES, "fall"),
+    ("bank_early_rise", BANK_LINES, "rise", EARLY_LINES, "rise"),
+    ("early_rise_p2",   EARLY_LINES, "rise", ["p2"], "rise"),
+    ("p1_ckc_rise",     ["p1"], "rise", ["ckc"], "rise"),
+    ("ckc_p1_fall",     ["ckc"], "fall", ["p1"], "fall"),
+]
+
+
+def paired_spacings(time, wave, level, start, span=1e-6):
+    """Spacing of every paired edge after start, by pair name."""
+    spacings = {}
+    for name, first, first_edge, second, second_edge in PAIRS:
+        references = np.sort(np.concatenate([crossings(time, wave[n], level, first_edge) for n in first]))
+        targets = np.sort(np.concatenate([crossings(time, wave[n], level, second_edge) for n in second]))
+        values = []
+        for at in targets[targets > start]:
+            before = references[(references < at) & (references > at - span)]
+            if len(before):
+                values.append(at - before[-1])
+        spacings[name] = np.array(values)
+    return spacings
+
+
+def line_order(time, wave, level, start):
+    """Names of the bank lines in the order that they rise after start."""
+    rises = [(at, name) for name in BANK_LINES for at in crossings(time, wave[name], level, "rise") if at > start]
+    return [name for _, name in sorted(rises)]
+
+
+def switching_instants(time, wave, level, start, stop, lines, merge=0.5e-9, clock=1e-6):
+    """Distinct switching instants of the lines per clock, edges within merge counted once."""
+    found = np.sort(np.concatenate([crossings(time, wave[n], level, d) for n in lines for d in ("rise", "fall")]))
+    found = found[(found > start) & (found < stop)]
+    if not len(found):
+        raise MeasureError("no line switches in the window")
+    instants = 1 + np.count_nonzero(np.diff(found) > merge)
+    return instants / ((stop - start) / clock)
+
+
+def compare_views(reference, view, level, start):
+    """Worst spacing difference, sequence differences and the worst pair of two runs.
+
+    reference and view are (time, wave) pairs of the same deck and stimulus.
+    """
+    ours = paired_spacings(*reference, level, start)
+    theirs = paired_spacings(*view, level, start)
+    worst, worst_name, missing = 0.0, "", 0
+    for name in ours:
+        count = min(len(ours[name]), len(theirs[name]))
+        missing += abs(len(ours[name]) - len(theirs[name]))
+        if count == 0:
+            raise MeasureError(f"no {name} pair in one of the runs")
+        difference = np.abs(ours[name][:count] - theirs[name][:count]).max()
+        if difference > worst:
+            worst, worst_name = difference, name
+    order_a, order_b = line_order(*reference, level, start), line_order(*view, level, start)
+    sequence = abs(len(order_a) - len(order_b)) + sum(a != b for a, b in zip(order_a, order_b))
+    return worst, worst_name, missing, sequence
 
 
 def main(argv):
