@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/naktone.toml
-BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases views tgate \
+BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases views capture tgate \
               bias_ok supply_trip
 CORNERS    := typ slow_cold fast_hot
 JOBS       ?= $(shell nproc)

@@ -407,17 +407,24 @@ PAIRS = [
 ]
 
 
-def paired_spacings(time, wave, level, start, span=1e-6):
-    """Spacing of every paired edge after start, by pair name."""
+def paired_spacings(time, wave, level, start, span=0.5e-6):
+    """Signed spacing of every paired edge after start, by pair name.
+
+    Each edge of the second line is paired with the nearest edge of the
+    first within span either side. Complementary lines such as p1b and p1
+    cross within picoseconds of each other, and their order can differ
+    between two views, so pairing with the last earlier edge alone would
+    reach back a whole clock.
+    """
     spacings = {}
     for name, first, first_edge, second, second_edge in PAIRS:
         references = np.sort(np.concatenate([crossings(time, wave[n], level, first_edge) for n in first]))
         targets = np.sort(np.concatenate([crossings(time, wave[n], level, second_edge) for n in second]))
         values = []
         for at in targets[targets > start]:
-            before = references[(references < at) & (references > at - span)]
-            if len(before):
-                values.append(at - before[-1])
+            near = references[np.abs(references - at) < span]
+            if len(near):
+                values.append(at - near[np.argmin(np.abs(near - at))])
         spacings[name] = np.array(values)
     return spacings
 

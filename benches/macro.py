@@ -8,6 +8,7 @@
     python3 benches/macro.py quiet     no tone, banks set to +-0.3 V at the start
     python3 benches/macro.py slowbias  bias start-up slowed to its limit, run to READY
     python3 benches/macro.py views     timed view of the phases against the transistors
+    python3 benches/macro.py capture   EN against the CLK edge, bisected to the capture boundary
 
 NAKTONE_PHASES=transistor or view chooses the phase generator of the tone
 and quiet runs. By default typ keeps every cell at transistor level and
@@ -285,7 +286,13 @@ def views():
         print("instants_per_clock_%s = %.2f"
               % (label, edges.switching_instants(time, wave, level, start, stop, ports)))
 
-    # EN is captured by the clock gate's latch, which the view leaves out
+
+
+def capture():
+    """Where the clock gate's latch, which the view leaves out, captures EN."""
+    root = os.getcwd()
+    work = ngspice.environment("SIGNOFF_DIR")
+    vdd = float(ngspice.environment("SIGNOFF_VDD"))
     boundary = capture_boundary(work, vdd, root)
     print("en_capture_ns = %.3f" % (boundary * 1e9))
     print("enable_margin_ns = %.1f" % ((CLOCK - T_ENABLE % CLOCK - boundary) * 1e9))
@@ -506,12 +513,14 @@ def figures(kind, t, wave, vdd, vin_pp):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("tone", "quiet", "slowbias", "views"):
+    if len(sys.argv) != 2 or sys.argv[1] not in ("tone", "quiet", "slowbias", "views", "capture"):
         sys.exit(__doc__)
     kind = sys.argv[1]
     try:
         if kind == "views":
             views()
+        elif kind == "capture":
+            capture()
         else:
             figures(kind, *run(kind))
     except (detect.MeasureError, edges.MeasureError, phase_view.ViewError, ngspice.SimulationError) as error:

@@ -508,3 +508,35 @@ output side are nearest their thresholds (tgate_ron 16.6 kOhm there), so
 the likely cause is those gates' resistance at the bank reconnection. It
 was not shown by a run. The virtual-ground error at slow_cold rose to
 21.2 mV in the same runs. Fix: not built.
+
+34. Supply detector cut to 2.5 units and VCMI from a VGS (not taken)
+---------------------------------------------------------------------
+
+A third attempt at the supply detector (RV2-1) and VCMI (RV2-2) cut the
+detector's string from five and a half R1 units to two and a half, moved
+its half-current mirror M41 to a whole M1 unit, put 150 fF on its sense
+nodes, and took VCMI from four fifths of a VGS plus a drop on a resistor
+instead of the replica of the op-amp's pair and tail. The op-amp's pair
+went to W/L 32 (16u/0.5u) and its tail and second-stage sources to twice
+their width. Its runs (signoff sim on that netlist, 20 samples for
+supply_trip) gave:
+
+- supply_trip: 0.800 to 0.909 V at typ (18 of 20 below 0.9 V), 0.876 to
+  0.982 V at slow_cold, 0.731 to 0.844 V at fast_hot (all 20 below), 0.897
+  to 1.008 V at ss, 85 C, 1.08 V with typical passives and 0.929 to
+  1.041 V with bcs passives. With wcs passives one of 20 samples stopped
+  with a time step too small at 144.9 us on the bias cell's input node.
+- opamp_gain: 67.16, 64.43 dB at typ and fast_hot; 62.61 dB at ff, 85 C,
+  1.08 V and 65.09 dB at ss, 85 C, 1.08 V (53.7 and 58.4 dB before).
+  VCMI 0.349 to 0.373 V in those runs.
+- At slow_cold the stability bench's operating point failed (gmin and
+  source stepping both failed, NaN on every node), so no figure there.
+
+So the trip's upper bound now held at every corner run, and the lower
+bound was lost by up to 170 mV at fast_hot: the trip still moves by about
+250 mV from fast_hot to slow_cold, against the 150 mV window, as RP-4 of
+the design review expects of a VSG + VGS detector. Cause: a detector whose
+threshold is built from device drops that spread with the corner. Fix: not
+found; the netlist kept its five-and-a-half-unit string and its replica
+VCMI. This is the third recorded attempt on supply_trip (with item 32's
+two), so the row stays pending with item 32's figures.

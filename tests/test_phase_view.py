@@ -100,11 +100,11 @@ def pulse(time, rise, fall):
     return ramp(time, rise * NS, True) - ramp(time, fall * NS, True)
 
 
-def lines(shift_gap=0.0, shift_lead=0.0):
-    """Phases and lines over two clocks; the shifts move p2's rise and p1's fall."""
+def lines(shift_gap=0.0, shift_lead=0.0, shift_rise=0.0):
+    """Phases and lines over two clocks; the shifts move p2's rise, p1's fall and p1's rise."""
     time = np.linspace(0, 2000 * NS, 200001)
     wave = {"p1e": sum(pulse(time, 1000 * k, 1000 * k + 480) for k in range(2)),
-            "p1":  sum(pulse(time, 1000 * k + 3, 1000 * k + 483 + shift_lead) for k in range(2)),
+            "p1":  sum(pulse(time, 1000 * k + 3 + shift_rise, 1000 * k + 483 + shift_lead) for k in range(2)),
             "p2e": sum(pulse(time, 1000 * k + 500 + shift_gap, 1000 * k + 980) for k in range(2)),
             "p2":  sum(pulse(time, 1000 * k + 503 + shift_gap, 1000 * k + 983) for k in range(2)),
             "ckc": sum(pulse(time, 1000 * k + 60, 1000 * k + 470) for k in range(2)),
@@ -127,6 +127,14 @@ def test_views_worst_pair(gap, lead):
     worst, pair, _, _ = edges.compare_views(lines(), lines(gap, lead), 0.6, 0.0)
     assert worst == pytest.approx(0.3 * NS, abs=2e-12)
     assert pair == ("p2b_p2_rise" if gap > lead else "p1e_p1_fall")
+
+
+def test_views_complement_order_flips():
+    # p1 rises 0.1 ns after p1b falls in one view and 0.1 ns before in the
+    # other: the pair is 0.2 ns apart, not a clock
+    worst, pair, missing, _ = edges.compare_views(lines(), lines(shift_rise=-0.2), 0.6, 0.0)
+    assert worst == pytest.approx(0.2 * NS, abs=2e-12)
+    assert pair in ("p1b_p1_rise", "p1e_p1_rise") and missing == 0
 
 
 def test_views_missing_line_fails():
