@@ -66,25 +66,32 @@ run-%:
 	signoff sim $(CONFIG) $$bench --corner $$corner -j 1 --out build/signoff/sim-$*
 
 # Each block's shortest bench once at the crossings that the corners leave
-# out: fast and hot at 1.08 V, slow and hot at 1.08 V, and passives against
-# transistors from the crossings configuration. Not part of CI.
+# out: fast and hot at 1.08 V, slow and hot at 1.08 V (with wcs, typical
+# and bcs passives), and passives against transistors from the crossings
+# configuration. Not part of CI.
 CROSS_BENCHES := startup bias_ok supply_trip stability tgate phases offset
 CROSS_CONFIG  := crossings/naktone_crossings.toml
-CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_cold_bcs+kit fast_hot_wcs+kit
+CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_hot+kit slow_hot_bcs+kit \
+                 slow_cold_bcs+kit fast_hot_wcs+kit
 
+# The supply_trip bench ramps VDD itself, so a crossing at another VDD is
+# its run at the corner alone and is left out.
 crossings: all
 	@$(MAKE) --no-print-directory -O -j$(JOBS) -k \
-	    $(foreach cross,$(CROSSINGS),$(addprefix cross-$(cross)+,$(CROSS_BENCHES)))
+	    $(filter-out cross-%vdd~1.08+supply_trip, \
+	    $(foreach cross,$(CROSSINGS),$(addprefix cross-$(cross)+,$(CROSS_BENCHES))))
 
 # cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter. The
-# benches whose rows are all mismatch rows take a few samples.
-CROSS_SAMPLED := bias_ok supply_trip offset
+# benches whose rows are all mismatch rows take a few samples, and the
+# supply detector the 20 of its own row.
+CROSS_SAMPLED := bias_ok offset
 CROSS_SAMPLES := 5
 
 cross-%:
 	@stem='$*'; corner=$${stem%%+*}; rest=$${stem#*+}; at=$${rest%%+*}; bench=$${rest#*+}; \
 	[ "$$at" = kit ] && set -- || set -- --at "$${at/\~/=}"; \
 	case " $(CROSS_SAMPLED) " in *" $$bench "*) samples=$(CROSS_SAMPLES);; *) samples=0;; esac; \
+	[ "$$bench" = supply_trip ] && samples=20; \
 	signoff sim $(CROSS_CONFIG) $$bench --corner $$corner -j 1 --samples $$samples "$$@" \
 	    --out build/signoff/cross-$$corner-$${at/\~/-}-$$bench
 

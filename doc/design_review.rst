@@ -86,7 +86,11 @@ The findings are listed in the table below.
      - serious
      - No delay chains, nine whole-macro runs, measured run times.
      - CPU seconds per simulated microsecond are recorded in the README.
-       Result: missed. One whole-macro run takes 15.7 CPU seconds per microsecond at typ, about 68 CPU minutes for 262 us, so sign-off simulates the macro at typ only (pending at the other corners). A whole .ci/run took 71.5 minutes on 8 cores.
+       Result: missed. In the sign-off run of this netlist a 263.25 us
+       run takes 17.19 CPU s per us at typ on transistors and 6.13 and
+       5.89 at slow_cold and fast_hot on the timed view of the phase
+       generator (section 5), and that sign-off run took 83 minutes on 8
+       cores. Pending (macro_cpu).
    * - DR-9
      - Delay chains for the non-overlap gap cost leakage and time points.
      - serious
@@ -417,3 +421,186 @@ alone, and no whole-macro deck. Its findings are listed below.
      - Startup bench, lowest ok_fraction on enable: 0.41, 0.48 and 0.55 at
        typ, slow_cold and fast_hot. Reviewer's runs on the 100 us ramp:
        0.28, 0.48 and 0.20.
+
+5. Review of the timed view
+===========================
+
+The timed view of the phase generator was reviewed twice by reviewers who
+had no part in it. Both reviews were made of its first cut, after it had
+been built and run, which is later than the plan asked. The first
+reviewer's brief reached it without its text (a command in the brief was
+not expanded), so it worked from the repository alone; the second was
+given the specification and the changed design. Their findings are
+listed below; one further finding of the first review did not apply to
+the built view, and its text was not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - V-1
+     - The logic reads p1, p1b, p1e and p2 back through an
+       analog-to-digital bridge, which sees a crossing only at the next
+       time point, so the logic that they clock lags the transistors by
+       a time step.
+     - serious
+     - Those four lines are also copied in the logic from their driver's
+       input, with the driver's own delay.
+     - Views bench (signoff sim views): worst paired-edge difference
+       0.069 ns at slow_cold and 0.025 ns at fast_hot, against 0.1 ns.
+   * - V-2
+     - A slow net crosses VDD/2 sooner after its cause than half of its
+       own ramp, so the fitted delay of the next cell was negative at
+       fast_hot.
+     - serious
+     - The bridge of such a net ramps faster, until no event precedes
+       its cause; a delay is never below 1 ps.
+     - Views bench at fast_hot: the worst difference fell from 0.103 ns
+       to below 0.03 ns.
+   * - V-3
+     - p1b and p2b, which drive most of the switch gates, were not among
+       the compared pairs.
+     - serious
+     - The pairs p1b to p1 and p2b to p2 on both edges were added.
+     - Views bench: compared at every corner. Their order flips within
+       picoseconds between the views, which the first measurement paired
+       a clock apart (design failure 36).
+   * - V-4
+     - Comparisons from enable include the clock gate's first edge,
+       which depends on EN's capture, not on the view.
+     - minor
+     - Every comparison starts at the first gclk edge after enable; EN's
+       capture is bisected on the transistors by the capture bench.
+     - Capture bench (signoff sim capture): EN captured up to 0.113 ns
+       after the CLK edge at typ and 0.076 ns at fast_hot, so the long
+       runs' enable, 250 ns before the next edge, has 249.9 ns of margin.
+       At slow_cold the bisection stopped with a time step too small
+       (design failure 37). Pending at slow_cold.
+   * - V-5
+     - XSPICE gates pass a pulse shorter than their delay, where a
+       transistor gate swallows it.
+     - minor
+     - Every primitive has inertial delays.
+     - Views bench: 0 missing pairs and 0 sequence errors at slow_cold
+       and fast_hot. No run with transport delays was made to compare.
+   * - V-6
+     - The README gave the long runs as 262 us, which the bench no
+       longer ran.
+     - minor
+     - The README gives the bench's own length: 263.25 us, ending
+       260.5 us after enable.
+     - Tone and quiet benches: stop_us printed by every run.
+
+6. Findings of the corners review
+=================================
+
+The findings of the review of the corners work (RV2-1 to RV2-5 and
+LR-14) and of the review of the timed view in the plan (TV-1 to TV-5)
+stand as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, result
+   * - RV2-1
+     - bias_ok never rises at ss, 85 C and 1.08 V where the supply
+       detector trips above the supply.
+     - serious
+     - Not found. A third attempt (design failure 34) cut the string to
+       2.5 units: the trip then held below 1.05 V at every corner run,
+       but fell to 0.73 to 0.84 V at fast_hot.
+     - supply_trip at ss, 85 C, 1.08 V, 20 samples (make crossings):
+       0.970 to 1.102 V with wcs passives (12 over 1.05 V), 1.005 to
+       1.137 V with typical (17 of 19 over; one stopped), 1.046 to
+       1.179 V with bcs (19 over). There the startup bench's bias_ok
+       never rose on its 10 us ramp, and bias_ok_level was missed in 4 of
+       5 samples with bcs passives. Open.
+   * - RV2-2
+     - VCMI follows VDD, and the op-amp's gain falls below 60 dB at the
+       hot 1.08 V crossings.
+     - serious
+     - Not found. The attempt of design failure 34 (VCMI from a VGS and
+       a resistor drop, a wider pair) gave 62.6 and 65.1 dB there, but its
+       stability bench's operating point failed at slow_cold.
+     - stability (make crossings): 53.73 dB at ff, 85 C, 1.08 V; 58.36,
+       53.08 and 45.34 dB at ss, 85 C, 1.08 V with wcs, typical and bcs
+       passives, VCMI 0.13 to 0.19 V. Open.
+   * - RV2-3
+     - The trim step and threshold collapse at slow_cold.
+     - serious
+     - Not found. A first cut of a charge trim on sampled inputs
+       (design failure 35) put the step and threshold in their windows at
+       slow_cold but left residuals of 4.02 mV at every corner.
+     - Offset bench in the sign-off run, 20 samples a corner: LSB 0.79
+       to 0.89 mV and threshold 8.7 to 9.1 mV at slow_cold (missed),
+       residual 2.48 mV at slow_cold and 2.02 mV at fast_hot (missed).
+       Open.
+   * - RV2-4
+     - The quiet run no longer exercises the bank reset.
+     - minor
+     - The quiet run puts two periods of the 100 mVpp tone on the
+       inputs from 1 us after enable, while cal is high, and fails when
+       V3 holds more than 5 mV at the first sample after READY. The
+       burst reaches the banks only if the reset does not hold them; a
+       run with a broken reset was not made.
+     - Quiet bench in the sign-off run of this netlist: V3 held 0.01,
+       0.00 and 0.00 mV at READY at typ, slow_cold and fast_hot, met.
+   * - RV2-5
+     - A comparator that never fires passes the quiet run.
+     - minor
+     - The quiet run fails when all five search bits end equal, and
+       prints the trim code.
+     - Quiet bench in the sign-off run: codes 15, 15 and 16 at typ,
+       slow_cold and fast_hot, met.
+   * - LR-14
+     - The whole-macro run cost.
+     - serious
+     - At typ every cell stays at transistor level; at slow_cold and
+       fast_hot the phase generator is the timed view (section 5).
+     - macro_cpu in the sign-off run: 17.19 CPU s per us at typ, 6.13 at
+       slow_cold and 5.89 at fast_hot (view), every whole-macro run to
+       its end. Open while above 2.3.
+   * - TV-1
+     - An absolute edge tolerance tests the wrong thing.
+     - serious
+     - The views are compared on paired-edge spacings within 0.1 ns
+       with the real switch loads, and every long run holds its own
+       spacings to the phase rows (tone_ and quiet_ rows).
+     - Views bench and the long runs' line rows, at every corner.
+   * - TV-2
+     - The charge benches would leave the product netlist.
+     - serious
+     - Integrators and bank return stay at transistor level at every
+       corner. Their stop at fast_hot is not mended yet; delay cells
+       without stack nodes let both finish there (design failure 37).
+     - Integrators and bankreturn at fast_hot: pending on this netlist.
+   * - TV-3
+     - Every long run enabled on a CLK edge.
+     - minor
+     - The long runs enable in the middle of CLK low; the capture bench
+       bisects EN's boundary.
+     - enable_margin row: 249.9 ns at typ and fast_hot; not measured at
+       slow_cold (design failure 37).
+   * - TV-4
+     - The view draws none of the phase generator's internal current.
+     - minor
+     - active_current is complete at typ only; the README says so for
+       the view corners.
+     - Tone bench at typ, all transistors.
+   * - TV-5
+     - 5 CPU s per us at slow_cold is out of reach.
+     - minor
+     - The slice first, then the whole run.
+     - A 0 to 40 us slice at slow_cold on the view cost 7.5 CPU s per
+       us; the whole runs cost 6.13 and 5.89 at slow_cold and fast_hot,
+       plus about 215 CPU s each to build the view.

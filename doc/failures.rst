@@ -540,3 +540,80 @@ threshold is built from device drops that spread with the corner. Fix: not
 found; the netlist kept its five-and-a-half-unit string and its replica
 VCMI. This is the third recorded attempt on supply_trip (with item 32's
 two), so the row stays pending with item 32's figures.
+
+35. Comparator trimmed by charge on sampled inputs, first cut (not taken)
+--------------------------------------------------------------------------
+
+A first cut of RV2-3 sampled the comparator's inputs on 32 fF bottom-plate
+capacitors and injected the trim and threshold as charge: each trim
+capacitor's lower plate sits at VOCM while the clock is low and falls to
+VSS when its bit selects it, so the step is a capacitor ratio times the
+0.6 V of VOCM. Its offset bench (signoff sim offset, 20 samples a corner;
+the typ and fast_hot runs were stopped after 9 samples each) gave:
+
+- slow_cold: LSB 1.40 to 1.78 mV and threshold 11.35 to 17.02 mV, both in
+  their windows for the first time, but a residual of 4.02 mV in 3 of 19
+  samples and 2.02 mV in 4, and sample 13 stopped with a time step too
+  small at 19.05 us.
+- typ: residual up to 4.02 mV (1 of 9), LSB 1.40 to 1.78 mV.
+- fast_hot: residual 4.02 mV in 3 of 9, LSB 0.83 mV in 6 of 9 (below
+  1.1 mV).
+
+In slow_cold sample 2 the trip point was -4.03 mV at code 15 and +0.43 mV
+at code 16, a step of 4.46 mV at the carry into bit 4 against an LSB of
+1.59 mV, and the search stopped at code 15. The residuals fall on 0.98,
+2.02 and 4.02 mV, the edges of the bench's widening search for a trip
+point, which suggests a decision that depends on the one before. Cause:
+not found; the carry step and the possible memory of the sampled inputs
+are the leads. Fix: not taken; the comparator keeps its trim on the
+integration nodes, and residual_corners stays pending with its figures.
+A whole-macro quiet run at typ with this comparator, stopped 17 us after
+enable, had READY 11.75 us after enable and the reset check met.
+
+36. Paired edges of the two phase views matched a clock apart
+-------------------------------------------------------------
+
+The views bench at fast_hot read a spacing difference of 999.999 ns on
+the pair p1b to p1 and 3 missing pairs. p1 rises within a few
+picoseconds of p1b's fall, before it in one view and after it in the
+other, and each edge was paired with the last earlier edge of its
+partner, so one view's pair reached back to the previous clock. Cause:
+the measurement. Fix: each edge is paired with the nearest edge of its
+partner within half a clock either side, and the spacing is signed. On
+the same run's waveforms the worst difference is then 0.025 ns (p1b to
+p1 falling), with no missing pair; a test holds a pair whose order flips
+between the views. At slow_cold the bench then read 0.069 ns (signoff
+sim views).
+
+37. Delay cells without stack nodes (promising, not taken yet)
+--------------------------------------------------------------
+
+The capture bench's bisection at slow_cold stopped with a time step too
+small at 2.032 us, 32 ns after a falling CLK edge, in the run with EN
+0.47 ns after the CLK edge (signoff sim capture). The waveforms to the
+stop show gap1_n at 0.63 V, rising at 0.032 V/ns into Xgap1b, mid1
+falling at 0.14 V/ns into the tied nor4 Xgap1d, and two of Xgap1d's
+stack nodes at -0.16 to -0.19 V: with its output low, the three nodes
+between its series pMOS float, and the falling gate couples them below
+VSS. The phase generator has seven tied nor4 delay cells (hold, gap, late
+and strobe). A trial replaced each with dly_inv, one 1.12u/0.52u pMOS for
+the four series pMOS and four 0.74u nMOS, so no stack node is left. On
+that netlist (signoff sim, one run each):
+
+- capture at slow_cold finished: EN captured up to 0.168 ns after the
+  edge, enable_margin 249.8 ns.
+- bankreturn at fast_hot finished for the first time: 0.99973 and 0.94111
+  (rows met); integrators at fast_hot finished for the first time:
+  settling 0.001%, virtual ground 13.98 mV, loop decay 65.4 us (all met).
+  On this netlist both stop with a time step too small near a clock
+  edge (item 24).
+- phases at typ and fast_hot: gap 16.7 and 14.4 ns, every line row met.
+- phases at slow_cold: the operating point failed at the bench's reltol
+  of 1e-4 (gmin and source stepping both failed). It converged at
+  1e-3, and with any one of the seven cells changed alone, so no single
+  cell is the cause.
+
+Cause: the floating stack nodes of the tied nor4 cells are a likely
+cause of item 24's stops. Fix: not taken in this netlist, because the
+phases bench's operating point at slow_cold fails with it and the typ
+whole-macro run, which sets CI's wall time, has not been run on it.

@@ -21,10 +21,15 @@ The signal chain and its control are shown below.
 ```
 
 bias_ok, which releases the offset search, is asserted once the bias
-current has passed its trip point and VDD has passed about 0.98 V. The
-supply detector compares a diode and resistor string with half the bias
-current, so its threshold holds across the corners, and it has 11 to 39 mV
-of hysteresis.
+current has passed its trip point and VDD has passed the supply
+detector's trip. The detector compares a diode and resistor string with
+half the bias current. Its trip is 0.976, 0.985 and 0.984 V at typ,
+slow_cold and fast_hot without mismatch, but it spreads with a sigma of
+about 35 mV and rises when hot: over 20 samples it is 0.886 to 1.015 V at
+typ and 0.888 to 1.026 V at fast_hot, and at ss, 85 C and 1.08 V it is
+0.970 to 1.102 V with wcs passives and up to 1.179 V with bcs passives,
+where most dies never raise bias_ok at a 1.08 V supply (section 5 and the
+supply_trip row). It has 11 to 39 mV of hysteresis.
 
 VOCM is the input's common mode, taken from INP and INN by two matched
 219 kOhm resistors behind switches that open in power-down. The op-amp
@@ -52,145 +57,164 @@ testbench.
 
 ## 2. Results
 
-The table below holds each row of the specification, its limit, the figure
-reached, the corner and the source of the figure. Every figure is from the
-schematic (transistors with estimated wire loads). The figures come from
-the last `.ci/run` on a clean clone, whose netlists are those of this
-version, and the outside-sign-off figures from `signoff sim
-signoff/naktone.toml BENCH --corner CORNER` runs named where they
-appear. Rows marked pending are listed in `signoff/pending` with their
-reasons.
+The tables below give each row's figure at each corner and the run that
+made it. All figures are from the schematic (transistors with estimated
+wire loads); none is from an extracted layout or the filter model. The
+timed view of the phase generator, on which the tone and quiet runs at
+slow_cold and fast_hot are made, is a logic model of that one block with
+its delays read from a transistor run at the same corner. At typ every
+cell of every bench is at transistor level. At slow_cold and fast_hot the
+tone and quiet benches simulate the phase generator as its timed view
+(section 2.2), and every other bench keeps every cell at transistor level.
+"sign-off run" is `signoff run signoff/naktone.toml` on this netlist, the
+run that `.ci/run` makes after the tests, made in the working tree on
+2026-12-24. That run ended SIGNOFF FAIL, because three of the rows that
+it missed (trim_lsb and trim_threshold at slow_cold, now judged at every
+corner, and enable_margin at slow_cold) were not yet on the pending list;
+they are now. "signoff sim" is one bench of this netlist run with
+`signoff sim signoff/naktone.toml BENCH --corner CORNER`. Rows marked
+pending are in `signoff/pending` with their reasons, and only SIGNOFF PASS
+is signed off.
 
-| Row | Limit | Figure | Corner | Source | Run |
+### 2.1 Rows of the specification
+
+| Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| detect_typ | at least 1 trip per tone period | 2 trips | typ | schematic | tone |
-| detect | at least 1 trip per tone period | 2 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
-| quiet | 0 trips | 0 trips at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | quiet |
-| calibration_time | at most 25 us | 11.5 us at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
-| bias_startup | at most 10 us | 0.073 us, 0.123 us, 0.086 us | typ, slow_cold, fast_hot | schematic | startup |
-| residual_offset | at most 2 mV | 1.23 mV, worst of 20 samples | typ | schematic | offset |
-| phase_margin | at least 55 deg | 79.0 deg, 73.4 deg, 78.1 deg | typ, slow_cold, fast_hot | schematic | stability |
-| stopband | at least 40 dB | not built (pending) | every corner | model | response |
-| gain_agreement | at most 1 dB | not built (pending) | every corner | model | tone |
-| active_current | at most 250 uA | 138.3 uA | typ | schematic | tone |
-| powerdown_current | at most 200 nA | 56.9 nA | typ | schematic | idle |
-| logic_bench, logic_reset | 0 | not built (pending) | typ | logic | logic |
-| flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | typ | layout | flow |
-| detect_30mv (stretch) | at least 1 trip per tone period | not measured, the run stopped with a time step too small at 255.0 us | typ | schematic | tone |
-| duty_current (stretch) | at most 5 uA | 1.43 uA | typ | schematic | tone |
+| detect_typ | at least 1 trip per tone period | 2 trips | | | tone, sign-off run |
+| detect | at least 1 trip per tone period | 2 trips | 2 trips (view) | 2 trips (view) | tone, sign-off run |
+| quiet | 0 trips | 0 | 0 (view) | 0 (view) | quiet, sign-off run |
+| calibration_time | at most 25 us | 11.75 us | 11.75 us (view) | 11.75 us (view) | tone, sign-off run |
+| bias_startup | at most 10 us | 0.073 us | 0.123 us | 0.086 us | startup, sign-off run |
+| residual_offset | at most 2 mV, 20 samples at typ | 1.23 mV | | | offset, sign-off run |
+| phase_margin | at least 55 deg | 79.0 deg | 73.4 deg | 78.1 deg | stability, sign-off run |
+| stopband | at least 40 dB (model) | not built (pending) | not built | not built | |
+| gain_agreement | at most 1 dB (model against transistors) | not built (pending) | not built | not built | |
+| active_current | at most 250 uA, typ | 138.3 uA | | | tone, sign-off run |
+| powerdown_current | at most 200 nA, typ | 56.9 nA | | | idle, sign-off run |
+| logic_bench, logic_reset | 0 | not built (pending) | | | |
+| flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | | | |
+| detect_30mv (stretch) | at least 1 trip per tone period | stopped at 2.768 us | stopped at 34.05 us (view) | 0 trips (view) | tone at 30 mVpp, sign-off run |
+| duty_current (stretch) | at most 5 uA, typ | 1.43 uA | | | tone, sign-off run |
 
-The whole macro was also run at the other corners with `make corners`
-targets, outside sign-off, on 2026-12-23. The fast_hot runs used the netlist
-before the power-down holds of section 4 (commit 76bfa80), and the slow_cold
-runs the netlist with the holds but before the strobe was gated by the start
-flop (commit 217e3c4). The table gives what those runs printed.
+"(view)" marks a figure of a run on the timed view of the phase generator;
+every other figure is of a run with every cell at transistor level. The
+worst-phase V3 sample of the 100 mVpp tone is 69.8, 67.8 and 69.7 mV at
+typ, slow_cold and fast_hot, 48.8 to 50.8 mV above the 19 mV top of the
+threshold window. The tone at 30 mVpp is a stretch row: at typ its run
+stopped with a time step too small 18 ns after enable, where the first
+gap delay after EN ends (design failure 37), at slow_cold it stopped at
+34.05 us, and at fast_hot its worst-phase sample of 21.1 mV gave no trip
+against that corner's 17.7 to 18.5 mV threshold.
 
-| Run | fast_hot | slow_cold |
-|---|---|---|
-| tone, 100 mVpp | 2 trips per period, READY 11.50 us after enable, 210.2 uA, V3 worst-phase sample 98.6 mV, centre gain 8.9 dB, 17.3 CPU s per us | stopped with a time step too small at 38.05 us |
-| tone, 30 mVpp | stopped with a time step too small at 136.0 us | stopped with a time step too small at 85.53 us |
-| quiet | 0 trips, READY 11.50 us after enable, 16.9 CPU s per us | stopped with a time step too small at 38.05 us |
+The project's own rows, for the windows that the design review asks for,
+are below in the same form. The trim rows, the residual at every corner
+and the bias rows take 20 or 100 samples with mismatch.
 
-With this version (early virtual-ground lines, strobe gated, comparator
-held in power-down), the fast_hot tone run at 100 mVpp stopped with a time
-step too small at 87.51 us, 13 ns after a falling clock edge.
+| Row | Limit | typ | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| centre_gain | 5.5 to 6.5 dB | 5.91 dB | 5.66 dB (view) | 5.89 dB (view) | tone, sign-off run |
+| macro_cpu | at most 2.3 CPU s per us | 17.19 (pending) | 6.13 (view, pending) | 5.89 (view, pending) | tone, sign-off run |
+| slow_bias_ready | at most 25 us, slow_cold | | 21.75 us, bias_ok 10.45 us after enable | | slowbias, sign-off run |
+| trim_lsb | 1.1 to 1.9 mV, 20 samples | 1.40 to 1.48 mV | 0.79 to 0.89 mV (pending) | 1.59 to 1.69 mV | offset, sign-off run |
+| trim_threshold | 11 to 19 mV, 20 samples | 15.5 to 16.3 mV | 8.7 to 9.1 mV (pending) | 17.7 to 18.5 mV | offset, sign-off run |
+| residual_corners | at most 2 mV, 20 samples | 1.23 mV | 2.48 mV, 3 of 20 over (pending) | 2.02 mV, 1 of 20 over (pending) | offset, sign-off run |
+| bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all | 1.00 VDD in all | 1.00 VDD in all | bias_ok, sign-off run |
+| vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V | 0.6009 to 0.6020 V | 0.5994 to 0.6003 V | bias_ok, sign-off run |
+| supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V (pending) | 0.903 to 1.020 V | 0.888 to 1.026 V (pending) | supply_trip, sign-off run |
+| phase_gap | at least 10 ns | 19.3 ns | 31.1 ns | 13.2 ns | phases, sign-off run |
+| vg_line_lead | at least 1.0 ns | 2.88 ns | 4.66 ns | 1.91 ns | phases, sign-off run |
+| vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.30 ns | 0.54 and 5.11 ns | 0.22 and 2.39 ns | phases, sign-off run |
+| vg_line_errors | 0 | 0 | 0 | 0 | phases, sign-off run |
+| tone_ and quiet_ line rows | as the phases rows | gap 19.09 ns, lead 2.97 ns, 0.24 and 3.29 ns, 0 errors | gap 30.78 ns, lead 4.82 ns, 0.38 and 5.15 ns, 0 errors (view) | gap 13.06 ns, lead 1.98 ns, 0.18 and 2.37 ns, 0 errors (view) | tone and quiet, sign-off run |
+| view_spacing | at most 0.1 ns | 0.024 ns | 0.069 ns | 0.025 ns | views, sign-off run |
+| view_pairs, view_sequence, view_line_edges | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | views, sign-off run |
+| enable_margin | at least 100 ns | 249.9 ns | stopped (pending) | 249.9 ns | capture, sign-off run |
+| tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate, sign-off run |
+| opamp_gain | at least 60 dB | 66.97 dB | 67.75 dB | 65.14 dB | stability, sign-off run |
+| virtual_ground | at most 20 mV | 13.70 mV | 21.20 mV (pending) | stopped (pending) | integrators, sign-off run |
+| settling | at most 0.1% | 0.000% | 0.006% | stopped (pending) | integrators, sign-off run |
+| loop_decay | 59.4 to 72.6 us | 65.46 us | 62.27 us | stopped (pending) | integrators, sign-off run |
+| bank_return_int2 | 0.999 to 1.001 | 0.99975 | 0.99845 (pending) | stopped (pending) | bankreturn, sign-off run |
+| bank_return_int3 | 0.94026 to 0.94214 | 0.94101 | 0.94018 (pending) | stopped (pending) | bankreturn, sign-off run |
 
-The `.ci/run` of commit d0d4026 (this version before the comparator's
-power-down devices were moved to the end of its netlist) gave at typ: 2
-trips per period at 100 and 30 mVpp, READY 11.50 us after enable,
-137.9 uA, a centre gain of the transistors of 5.94 dB (7.8 dB before the
-early virtual-ground lines), a V3 worst-phase sample of 70.1 mV, 0 trips
-in the quiet run and 18.6 CPU s per us. Its offset bench lost 2 of 20
-samples to a time step too small and read 2.02 mV in one (design failure
-26), so that run ended SIGNOFF FAIL. The quiet run's bank pre-charge no
-longer reaches enable (39.7 mV at the start, 0 at enable), because the
-plates are now tied to VCMI and the op-amp outputs in power-down.
+"stopped" means that the bench's transient stopped with a time step too
+small near a clock edge and printed no figure: at 6.513 us of the
+integrators' bank run, at 10.513 us of the bank-return run and at 2.032 us
+of one capture run (design failures 24 and 37). Delay cells without the
+tied nor4's floating stack nodes let all three finish in a trial, but
+that netlist's phases bench failed its operating point at slow_cold, so
+it is not this netlist yet (design failure 37).
 
-The plot below is generated by `benches/plot_tone.py` from the tone bench's
-run at typ in `.ci/run` (schematic). It shows calibration ending with READY
-at 13.5 us of the run (11.5 us after enable) and, in the detection window,
-V3 held for each clock with DET high for two clocks of every tone period.
+The quiet run puts two periods of the 100 mVpp tone on the inputs while
+cal is high and fails if V3 holds more than 5 mV at READY or if all five
+search bits end equal. V3 held 0.01, 0.00 and 0.00 mV at READY and the
+search ended at codes 15, 15 and 16 at typ, slow_cold and fast_hot. The
+banks were pre-charged to 39.7 mV at typ before enable, and the
+power-down holds cleared it before EN rose.
+
+The offset before trim spans -3.1 to +2.1 mV at typ, -3.7 to +1.6 mV at
+slow_cold and -4.0 to +1.9 mV at fast_hot over 20 samples. The trim step
+and threshold follow the StrongARM pair's I/gm, so at slow_cold they fall
+below their windows (design review RV2-3).
+
+The plot below is drawn by `benches/plot_tone.py` from the tone bench's
+typ run of the sign-off run (schematic, all transistors). It shows
+calibration ending with READY 11.75 us after enable and, in the detection
+window, V3 held for each clock with DET high for two clocks of every tone
+period.
 
 ![Tone bench at typ](doc/plots/tone_typ.png)
 
-The held V3 samples in that window sit near 65 and 110 mV rather than at
-90 mV each, so the bench's tone phase, chosen from the ideal ladder, is
-about 15 degrees away from the worst sampling phase of the transistor
-filter. The tone bench therefore prints the V3 amplitude, its worst-phase
-sample (amplitude times cos 45 deg) and that sample's margin over the
-19 mV top of the threshold window, so the figure no longer depends on the
-phase. The tone and quiet runs also fail when a bank line leaves its
-sequence or a trim bit differs from the comparator's decision on its
-clock, and the quiet run fails when READY never rises.
+### 2.2 Timed view of the phase generator
 
-The project adds its own rows for the windows that the design review asks
-for. They are listed below in the same form. The integrators bench now
-carries the 1 TOhm rshunt of the whole-macro deck, so its operating point
-converges at slow_cold. At fast_hot it stops with a time step too small
-near a clock edge (design failure 24), so it prints no figure there. The
-loop run is rung by a burst after cal falls, and its decay is read from
-the roots of a fourth-order recurrence on 40 held samples of V3 (design
-failure 31). The typ figures are from `signoff sim signoff/naktone.toml
-integrators --corner typ` on the present bench. The slow_cold loop figure
-was refitted with the 40-sample fit on the waveform of the last
-`.ci/run`, whose loop run still held 100 samples.
+At slow_cold and fast_hot the tone and quiet benches do not simulate the
+phase generator's 409 transistors. They simulate a timed logic view of
+it, which `benches/phase_view.py` writes from `spice/phase_gen.spice` at
+the start of every such run:
 
-| Row | Limit | Figure | Corner | Source | Run |
-|---|---|---|---|---|---|
-| residual_corners | at most 2 mV, 20 samples | 1.23 mV, 2.48 mV (3 of 20 over), 2.02 mV (1 of 20 over) (pending) | typ, slow_cold, fast_hot | schematic | offset |
-| bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all 100, at each corner | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
-| vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V, 0.6009 to 0.6020 V, 0.5994 to 0.6003 V | typ, slow_cold, fast_hot | schematic | bias_ok (signoff sim) |
-| supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V, 0.903 to 1.021 V, 0.888 to 1.026 V (pending, one sample each below 0.9 V at typ and fast_hot) | typ, slow_cold, fast_hot | schematic | supply_trip (signoff sim) |
-| macro_cpu | at most 2.3 CPU s per us | 13.5 to 15.7 (pending) | typ | schematic | tone |
-| slow_bias_ready | at most 25 us | 21.5 us, with bias_ok 10.4 us after enable | slow_cold | schematic | slowbias |
-| trim_lsb | 1.1 to 1.9 mV | 1.40 to 1.48 mV | typ | schematic | offset |
-| trim_threshold | 11 to 19 mV | 15.5 to 16.3 mV | typ | schematic | offset |
-| bank_return_int2 | 0.999 to 1.001 | 0.99975, 0.99845 (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | bankreturn |
-| bank_return_int3 | 0.94026 to 0.94214 | 0.94101, 0.94018 (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | bankreturn |
-| vg_line_lead | at least 1.0 ns | 2.88 ns, 4.66 ns, 1.91 ns | typ, slow_cold, fast_hot | schematic | phases |
-| vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.30 ns, 0.54 and 5.11 ns, 0.22 and 2.39 ns | typ, slow_cold, fast_hot | schematic | phases |
-| vg_line_errors | 0 | 0 | typ, slow_cold, fast_hot | schematic | phases |
-| phase_gap | at least 10 ns | 19.3 ns, 31.1 ns, 13.2 ns | typ, slow_cold, fast_hot | schematic | phases |
-| tgate_ron | at most 20 kOhm | 0.79 kOhm, 16.6 kOhm, 0.28 kOhm | typ, slow_cold, fast_hot | schematic | tgate |
-| virtual_ground | at most 20 mV | 13.7 mV, 21.2 mV (missed), no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
-| settling | at most 0.1% | 0.000%, 0.006%, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
-| loop_decay | 59.4 to 72.6 us | 65.46 us, 62.27 us, no figure (pending) | typ, slow_cold, fast_hot | schematic | integrators |
-| opamp_gain | at least 60 dB | 66.97 dB, 67.75 dB, 65.14 dB | typ, slow_cold, fast_hot | schematic | stability |
-| centre_gain | 5.5 to 6.5 dB | 5.91 dB at typ, not simulated at slow_cold and fast_hot (pending) | typ | schematic | tone |
+- The 20 cells that drive a port of the phase generator (the phase,
+  early, bank and strobe drivers) stay at transistor level and drive
+  their real switch loads in the macro.
+- The other 38 cells become XSPICE digital primitives of the same
+  function (flip-flops, latch, gates), with inertial delays. The MOS
+  capacitors that set the slow delays are inside those delays.
+- Every delay and every bridge ramp is read from a transistor run of the
+  same whole-macro deck at the run's own corner, from enable over ten
+  clocks, which the same bench makes first (`view_delays.sp` in the run
+  folder). Nothing is typed in and nothing is kept between runs.
+- p1, p1b, p1e and p2, which the logic reads back, are also copied in
+  the logic from their driver's input with the driver's delay, because an
+  analog-to-digital bridge sees a crossing only at the next time point.
 
-The bankreturn bench runs integrator2 and integrator3 alone, each with
-its real bias, phases and next-stage branches, resets the banks, charges
-them with a four-clock burst and reads the held output for ten clocks. The
-ratio of each held sample to the one two clocks before must be 1 for
-integrator2 and 32/34 for integrator3 within 0.1%.
+The rows judged on the view are detect, quiet, calibration_time,
+centre_gain, macro_cpu, the stretch row detect_30mv and the tone_ and
+quiet_ line rows, at slow_cold and fast_hot. At typ every cell of those
+runs is at transistor level. The view leaves out the phase generator's
+internal current (about 2 to 4 uA of MOS-capacitor and crowbar current),
+so the tone runs' i_active_ua at slow_cold and fast_hot (78.9 and
+205.7 uA) read low by that much; active_current and duty_current are
+judged at typ alone, where the current is complete.
 
-The slowbias bench runs the whole macro at slow_cold from enable to READY
-with 3.5 pF added on the bias start-up node, which holds bias_ok back to
-10.5 us after enable, the bias budget's limit. READY then rises 22.5 us
-after enable (`signoff sim signoff/naktone.toml slowbias --corner slow_cold
--j 1`, at reltol 1e-4, 28.1 CPU s per us over 29 us). The last `.ci/run`
-ran this bench at the default tolerance, and it stopped with a time step
-too small at 18.05 us (design failure 28).
+The views bench holds the view against the transistors in the whole macro
+over the first ten clocks after enable, on the spacing of every paired
+edge (early line to its phase, phase to its complement, phase to bank
+line, early virtual-ground line to bank line, p1 to p2 on both edges,
+strobe to p1). The capture bench bisects EN's lead over the CLK edge to
+the boundary where that edge still captures it, on the phase generator's
+transistors alone. The long runs enable 250 ns after a CLK falling edge,
+in the middle of CLK low.
 
-The offset bench runs at a relative tolerance of 1e-5 (design failure 27)
-with the comparator's inputs and VOCM at 0.6 V (design failure 29), and
-every one of its 20 samples at each corner finished. The runs gave an LSB
-of 1.40 to 1.48 mV, 0.79 to 0.89 mV and 1.59 to 1.69 mV at typ, slow_cold
-and fast_hot, and a threshold of 15.5 to 16.3 mV, 8.7 to 9.1 mV and 17.7
-to 18.5 mV (typ from the last `.ci/run`, the others from `signoff sim
-signoff/naktone.toml offset` at each corner). The locked residual and trim
-rows take their samples at typ, where all are met. The residual is above
-2 mV in 3 of 20 samples at slow_cold (2.48 mV at worst) and in 1 of 20 at
-fast_hot (2.02 mV), and the LSB and threshold at slow_cold are below the
-own windows (LR-4).
+The views bench gave a worst paired-edge difference of 0.024 ns at typ,
+0.069 ns at slow_cold and 0.025 ns at fast_hot, no missing pair, the same
+line sequence from the first clock and 8.0, 8.9 and 8.0 distinct switching
+instants per clock in both views. The capture bench found EN captured up
+to 0.113 ns after the CLK edge at typ and 0.076 ns at fast_hot; at
+slow_cold its bisection stopped (above).
 
-Other figures of the same runs at typ: the offset before trim spans -3.1
-to +2.1 mV over 20 samples, the centre gain of the transistors over 200 to
-260 us is 7.8 dB with the sampled V3 against the input amplitude, the
-op-amps draw about 40 uA each, and the phase generator draws 5.4 uA with
-its loads. The duty-cycled current assumes one 262 us burst, calibration
-included, in every 26.2 ms, with the power-down current of the same run in
-between.
+`make corners` runs the same benches with every cell at transistor level
+at every corner, outside CI. It has not been run on this netlist. On the
+earlier netlists it was run on, its slow_cold and fast_hot whole-macro
+runs stopped with a time step too small (design failure 24).
 
 ## 3. Setting up and running
 
@@ -202,11 +226,13 @@ Two commands set up a fresh machine and run the work:
 | `bash .ci/run` | installs the Python packages, builds everything and runs `make test` (pytest, then `signoff run signoff/naktone.toml`) |
 
 `make typ` runs the benches side by side, one core each. `make corners`
-runs every bench at the three corners of the locked limits, the
-whole-macro benches included, with the slowed-bias run at slow_cold, and `make crossings` runs each block's
-shortest bench at the crossings (section 5). `make layout` and `make response` stop
-with a message, because the drawn integrator and the filter model are not
-built yet.
+runs every bench at the three corners of the locked limits with every
+cell at transistor level (`NAKTONE_PHASES=transistor`, where sign-off
+takes the timed view off typ), the whole-macro benches included, with the
+slowed-bias run at slow_cold. `make crossings` runs each block's shortest
+bench at the crossings (section 5). `make layout` and `make response`
+stop with a message, because the drawn integrator and the filter model
+are not built yet.
 
 The project needs the `signoff` tool, which judges every row of the
 specification from the benches, with ngspice 45 (OSDI and d_cosim), xschem,
@@ -219,91 +245,79 @@ pending list in `signoff/pending`.
 
 ## 4. Run times
 
-The whole-macro transient of 262 us dominates the run time. Its deck holds
-about 760 PSP transistors, and each time point costs about 11 to 17 ms. The
-phase generator needs steps under about 1 ns for 50 ns after each clock
-edge, so the benches place breakpoints there and let the steps grow in
-between. The figures below are CPU seconds per simulated microsecond.
+The whole-macro transient runs 263.25 us, from power-down through enable
+at 2.75 us to 260.5 us after enable. At typ its deck holds about 870 PSP
+transistors, 409 of them in the phase generator, which sets most of the
+cost (design review LR-14). Its flip-flops switch right only with the
+time step held to 1 ns for 50 ns after each clock edge, which a guard
+source in the deck does (design failure 17); the view holds no transistor
+flip-flop, so its runs have no guard. At slow_cold and fast_hot the phase
+generator is the timed view, which keeps its 20 line drivers at
+transistor level. The figures below are CPU
+seconds per simulated microsecond of the transient itself (cpu_s_per_us,
+which the macro_cpu row judges), from the sign-off run of this netlist.
 
-| Corner | CPU s per us | Run |
-|---|---|---|
-| typ | 16.8 to 17.6 | tone and quiet benches, 262 us each, in the last `.ci/run` |
-| slow_cold | not measured: the run stops with a time step too small at 38 us | tone and quiet benches in `make corners` |
-| fast_hot | 13.3 | 12.5 us slice of the tone deck |
+| Corner | Phase generator | tone | quiet | view build | Run |
+|---|---|---|---|---|---|
+| typ | transistors | 17.19 | 17.48 | none | sign-off run |
+| slow_cold | timed view | 6.13 | 6.10 | 217 and 238 CPU s | sign-off run |
+| fast_hot | timed view | 5.89 | 5.56 | 209 and 215 CPU s | sign-off run |
 
-The plan's budget is 10 CPU minutes per whole-macro run, about 2.3 CPU
-seconds per microsecond. It is missed by about a factor of five at typ,
-because the phase generator's cells see many short steps around each
-edge and the kit's transistor model is costly per point (the design review's
-DR-8). Sign-off therefore simulates the macro at typ only. The wall time of
-a whole `.ci/run` on a clean clone on this 8-core machine was 77 minutes
-(4625 s), of which the whole-macro runs at typ took about 75. The last
-one took 91 minutes (5446 s in sign-off), because a second CI run shared
-the machine for its first 20 minutes.
+The view is built in each run from a transistor run of the same deck to
+ten clocks after enable (12.75 us), which costs 209 to 238 CPU s, so a
+whole run on the view costs about 6.9 CPU s per us in all. A 0 to 40 us
+slice at slow_cold on the view had cost 7.5 before the whole runs.
 
-Where the breakpoints come from is now known: ngspice's charge tolerance
-of 10 fC is more than a standard cell's internal node holds, so its step
-control never sees a flip-flop switch (design failure 17). A race-free
-phase generator run with a tolerance of 0.01 fC and no breakpoints cost
-19 to 26 CPU seconds per microsecond and stopped in three of six long runs
-(design failure 18), so it is not in the macro yet. Sweeping the tolerance
-showed why the tight value is needed: at 1 fC and 10 fC a lone flip-flop
-toggled twice or stuck, and even two latches on non-overlapping phases
-missed or doubled a toggle in some runs (design failure 23).
+The plan's budget is 10 CPU minutes a run, 2.3 CPU s per us. It is missed
+by about a factor of 7.5 at typ and 2.6 on the view, so macro_cpu
+stays pending. At typ the phase generator's transistors set the cost
+(design review LR-14); what sets it on the view was not measured.
 
-The whole-macro operating point at slow_cold used to fail, because plates
-and virtual grounds floated between open switches in power-down. p1, p1e
-and the straight bank lines are now held high while EN is low, the op-amps
-pull their inputs and outputs to VSS, and the deck sets a 1 TOhm rshunt
-for the stack nodes inside the standard cells, which the OSDI models leave
-without gmin. The operating point now converges, but the slow_cold tone and
-quiet runs of `make corners` stopped with a time step too small at 38 us,
-51 ns after a clock edge and just past the breakpoint windows (design
-failure 24). The 30 mVpp tone run at fast_hot, on the netlist before these
-holds, stopped at 136 us. With the strobe gated and the early
-virtual-ground lines (the netlist of the .ci/run in design failure 26), a
-quiet run at slow_cold outside sign-off reached 251.05 us before it
-stopped in the same way. Read up to there, it had READY 11.50 us after
-enable, no bank-line or search-bit error and no trip in 12 tone periods
-from 200 to 248 us after enable. It ends 11 us short of the run, so it
-gives no figure to the quiet row.
+The sign-off run of this netlist took 83 minutes (4971 s) of wall time on
+this 8-core machine, with the `make crossings` runs of section 5 sharing
+the machine for most of it. Its critical
+path is the typ tone and quiet runs at transistor level, about 76
+CPU minutes each, which start first and run side by side with the rest.
+The whole run used 507 CPU minutes, so on a 2-core machine it would take
+at least 254 minutes, over CI's 120.
 
 ## 5. Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings
-that the corners leave out: fast and hot at 1.08 V, slow and hot at 1.08 V,
-and passives against transistors (ss at -40 C with bcs passives, ff at 85 C
-with wcs passives, from `crossings/naktone_crossings.toml`). The benches
-whose rows are all mismatch rows (bias_ok, offset) take 5 samples there,
-the others none. The figures of one run of each are below. The startup,
-stability, tgate and bias_ok runs are of the bias with VOCM from the input
-but before its power-down switches (commit ea11533), the phases run of the
-present phase generator, and the offset runs of the present comparator.
+that the corners leave out: ff at 85 C and 1.08 V; ss at 85 C and 1.08 V
+with wcs, typical and bcs passives; and passives against transistors (ss
+at -40 C with bcs passives, ff at 85 C with wcs passives, from
+`crossings/naktone_crossings.toml`). bias_ok and offset take 5 samples
+there, supply_trip the 20 of its own row, the others none. The figures
+below are of this netlist, from `make crossings` on 2026-12-24 (the
+startup, bias_ok, supply_trip and stability benches in one run, the
+offset, phases and tgate benches in a second). The supply_trip bench ramps
+VDD itself, so it has no run at the 1.08 V crossing of fast_hot.
 
-| Bench, figure | ff 85 C 1.08 V | ss 85 C 1.08 V | ss -40 C bcs | ff 85 C wcs |
-|---|---|---|---|---|
-| startup, settle_us | 0.114 | 0.114 | 0.104 | 0.068 |
-| stability, pm_deg (worse loop) | 76.4 | 77.1 | 71.5 | 81.2 |
-| stability, dc_gain_db | 53.73 (missed) | 58.36 (missed) | 66.14 | 67.60 |
-| tgate, ron_max_kohm | 0.557 | 2.45 | 16.58 | 0.283 |
-| phases, gap_min_ns | 18.4 | 29.6 | 31.1 | 13.2 |
-| phases, vg_line_lead_ns | 2.71 | 4.50 | 4.66 | 1.91 |
-| phases, vg_line_errors | 0 | 0 | 0 | 0 |
-| bias_ok, bias_ok_ratio (lowest of 5) | 1.00 | 1.00 | 1.00 | 1.00 |
-| bias_ok, vocm_v | 0.600 | 0.600 | 0.600 | 0.600 |
-| offset, residual_mv (worst of 5) | 0.98 | 0.98 | 3.05 (missed) | 0.98 |
-| offset, lsb_mv | 1.59 to 1.69 | 1.55 to 1.59 | 0.74 to 0.79 (missed) | 1.69 to 1.76 |
-| offset, threshold_mv | 17.7 | 17.0 | 8.0 to 8.4 (missed) | 18.5 to 19.3 (missed) |
+| Bench, figure | ff 85 C 1.08 V | ss 85 C 1.08 V wcs | ss 85 C 1.08 V typical | ss 85 C 1.08 V bcs | ss -40 C bcs | ff 85 C wcs |
+|---|---|---|---|---|---|---|
+| startup, settle_us | 0.118 | 0.119 | bias_ok never rose (missed) | bias_ok never rose (missed) | 0.108 | 0.073 |
+| bias_ok, bias_ok_ratio (lowest of 5) | 1.00 | 1.00 | 1.00 | 0.00 in 4 of 5 (missed) | 1.00 | 1.00 |
+| bias_ok, vcmi_v | 0.184 to 0.206 | 0.174 to 0.194 | 0.149 to 0.166 | 0.127 to 0.139 | 0.264 to 0.288 | 0.443 to 0.467 |
+| supply_trip, trip (20 samples) | | 0.970 to 1.102 V, 12 over (missed) | 1.005 to 1.137 V, 17 of 19 over, one stopped (missed) | 1.046 to 1.179 V, 19 over (missed) | 0.944 to 1.064 V, 6 over (missed) | 0.816 to 0.954 V, 8 under (missed) |
+| stability, pm_deg (worse loop) | 76.4 | 77.1 | 75.7 | 74.3 | 71.5 | 81.2 |
+| stability, dc_gain_db | 53.73 (missed) | 58.36 (missed) | 53.08 (missed) | 45.34 (missed) | 66.14 | 67.60 |
+| tgate, ron_max_kohm | 0.557 | 2.45 | 2.45 | 2.45 | 16.58 | 0.283 |
+| phases, gap_min_ns | 18.4 | 29.6 | 29.6 | 29.6 | 31.1 | 13.2 |
+| phases, vg_line_lead_ns | 2.71 | 4.50 | 4.50 | 4.50 | 4.66 | 1.91 |
+| phases, vg_line_errors | 0 | 0 | 0 | 0 | 0 | 0 |
+| offset, residual_mv (worst of 5) | 0.98 | 0.98 | 0.98 | 0.98 | 3.05 (missed) | 0.98 |
+| offset, lsb_mv | 1.59 to 1.69 | 1.55 to 1.59 | 1.49 to 1.50 | 1.47 to 1.49 | 0.74 to 0.79 (missed) | 1.69 to 1.76 |
+| offset, threshold_mv | 17.7 | 17.0 | 16.8 to 17.0 | 16.3 to 17.0 | 8.0 to 8.4 (missed) | 18.5 to 19.3 (missed) |
 
-The stability runs' DC gain is from the bench with its DC segment, run on
-2026-12-23 on the present bias. The gain misses are those of LR-6, because
-VCMI falls to 0.19 and 0.18 V at the two hot 1.08 V crossings and the
-input pair leaves saturation. The other misses are the trim and threshold
-following the comparator's I/gm (LR-4) and the trim faults of design
-failure 30. The residual stays on the
-pending list under residual_corners. The LSB and threshold misses have no
-row at the corners, because trim_lsb and trim_threshold take their samples
-at typ.
+At ss, 85 C and 1.08 V the supply detector trips above the supply in most
+samples, so bias_ok never rises on the startup bench's 10 us ramp with
+typical and bcs passives, and READY would never rise on those dies
+(design review RV2-1). VCMI follows VDD and falls to 0.13 to 0.21 V at the
+hot 1.08 V crossings, where the op-amp's input pair leaves saturation and
+its gain falls below 60 dB (RV2-2). The trim misses at ss, -40 C with bcs
+passives are the step and threshold following the comparator's I/gm
+(RV2-3). These are the crossings row of the pending list.
 
 ## 6. Files
 
