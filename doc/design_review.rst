@@ -476,9 +476,10 @@ the built view, and its text was not kept.
      - minor
      - Every comparison starts at the first gclk edge after enable; EN's
        capture is bisected on the transistors by the capture bench.
-     - Capture bench (signoff sim capture): EN captured up to 0.113 ns
-       after the CLK edge at typ and 0.076 ns at fast_hot, so the long
-       runs' enable, 250 ns before the next edge, has 249.9 ns of margin.
+     - Capture bench (signoff sim capture): a CLK edge captures EN only
+       when EN leads it by at least 0.113 ns at typ and 0.076 ns at
+       fast_hot, so the long runs' enable, 250 ns before the next edge,
+       has 249.9 ns of margin.
        At slow_cold the bisection stopped with a time step too small
        (design failure 37). Pending at slow_cold.
    * - V-5

@@ -600,8 +600,8 @@ and strobe). A trial replaced each with dly_inv, one 1.12u/0.52u pMOS for
 the four series pMOS and four 0.74u nMOS, so no stack node is left. On
 that netlist (signoff sim, one run each):
 
-- capture at slow_cold finished: EN captured up to 0.168 ns after the
-  edge, enable_margin 249.8 ns.
+- capture at slow_cold finished: a CLK edge captured EN when EN led it
+  by at least 0.168 ns, enable_margin 249.8 ns.
 - bankreturn at fast_hot finished for the first time: 0.99973 and 0.94111
   (rows met); integrators at fast_hot finished for the first time:
   settling 0.001%, virtual ground 13.98 mV, loop decay 65.4 us (all met).
@@ -612,6 +612,11 @@ that netlist (signoff sim, one run each):
   of 1e-4 (gmin and source stepping both failed). It converged at
   1e-3, and with any one of the seven cells changed alone, so no single
   cell is the cause.
+
+In this stop, and in the integrators and bank-return stops at fast_hot
+and the typ 30 mVpp tone stop of the same netlist's sign-off run, ngspice
+names xben.net1, the inner node of the bench's EN buffer, as the trouble
+node, although that buffer is static there.
 
 Cause: the floating stack nodes of the tied nor4 cells are a likely
 cause of item 24's stops. Fix: not taken in this netlist, because the

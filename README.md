@@ -101,9 +101,10 @@ every other figure is of a run with every cell at transistor level. The
 worst-phase V3 sample of the 100 mVpp tone is 69.8, 67.8 and 69.7 mV at
 typ, slow_cold and fast_hot, 48.8 to 50.8 mV above the 19 mV top of the
 threshold window. The tone at 30 mVpp is a stretch row: at typ its run
-stopped with a time step too small 18 ns after enable, where the first
-gap delay after EN ends (design failure 37), at slow_cold it stopped at
-34.05 us, and at fast_hot its worst-phase sample of 21.1 mV gave no trip
+stopped with a time step too small 18 ns after enable, inside the first
+non-overlap gap after EN, like the stops of design failures 24 and 37; at
+slow_cold (view) it stopped at 34.05 us, 50 ns after a CLK edge; and at
+fast_hot its worst-phase sample of 21.1 mV gave no trip
 against that corner's 17.7 to 18.5 mV threshold.
 
 The project's own rows, for the windows that the design review asks for,
@@ -207,9 +208,10 @@ in the middle of CLK low.
 The views bench gave a worst paired-edge difference of 0.024 ns at typ,
 0.069 ns at slow_cold and 0.025 ns at fast_hot, no missing pair, the same
 line sequence from the first clock and 8.0, 8.9 and 8.0 distinct switching
-instants per clock in both views. The capture bench found EN captured up
-to 0.113 ns after the CLK edge at typ and 0.076 ns at fast_hot; at
-slow_cold its bisection stopped (above).
+instants per clock in both views. The capture bench found that a CLK
+edge captures EN only when EN crosses mid-supply at least 0.113 ns before
+it at typ and 0.076 ns before it at fast_hot; at slow_cold its bisection
+stopped (above).
 
 `make corners` runs the same benches with every cell at transistor level
 at every corner, outside CI. It has not been run on this netlist. On the
