@@ -533,9 +533,10 @@ supply_trip) gave:
   source stepping both failed, NaN on every node), so no figure there.
 
 So the trip's upper bound now held at every corner run, and the lower
-bound was lost by up to 170 mV at fast_hot: the trip still moves by about
-250 mV from fast_hot to slow_cold, against the 150 mV window, as RP-4 of
-the design review expects of a VSG + VGS detector. Cause: a detector whose
+bound was lost by up to 170 mV at fast_hot: over the corners and
+crossings run, its samples spanned 0.731 to 1.041 V, about 310 mV,
+against the 150 mV window, as RP-4 of the design review expects of a
+VSG + VGS detector. Cause: a detector whose
 threshold is built from device drops that spread with the corner. Fix: not
 found; the netlist kept its five-and-a-half-unit string and its replica
 VCMI. This is the third recorded attempt on supply_trip (with item 32's
@@ -555,7 +556,8 @@ the typ and fast_hot runs were stopped after 9 samples each) gave:
   their windows for the first time, but a residual of 4.02 mV in 3 of 19
   samples and 2.02 mV in 4, and sample 13 stopped with a time step too
   small at 19.05 us.
-- typ: residual up to 4.02 mV (1 of 9), LSB 1.40 to 1.78 mV.
+- typ: residual 4.02 mV in 1 of 9 samples and 2.02 mV in 5, LSB 1.40
+  to 1.78 mV.
 - fast_hot: residual 4.02 mV in 3 of 9, LSB 0.83 mV in 6 of 9 (below
   1.1 mV).
 

@@ -283,6 +283,13 @@ CPU minutes each, which start first and run side by side with the rest.
 The whole run used 507 CPU minutes, so on a 2-core machine it would take
 at least 254 minutes, over CI's 120.
 
+A `.ci/run` on a clean clone of this netlist with an empty HOME, with
+nothing else running, took 4536 s (75.6 minutes) on this machine and ended
+SIGNOFF OPEN, with 490 CPU minutes in all. Its tone runs cost 16.26 CPU s
+per us at typ, 5.66 at slow_cold and 5.15 at fast_hot (quiet 16.73, 5.58
+and 4.98), lower than in the loaded sign-off run above, and gave the same
+trips, READY times and centre gains.
+
 ## 5. Crossings
 
 `make crossings` runs each block's shortest bench once at the crossings
