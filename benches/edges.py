@@ -360,11 +360,11 @@ def phase_figures(time, wave, cycles=4):
                ("bank_gap_ns", break_before_make(time, lines, level) * 1e9),
                ("bank_lead_ns", min(lead) * 1e9),
                ("bank_edges_in_phase", edges_inside(time, lines, gates, level)),
-               ("bank_state_errors", bank_errors(time, lines, gates, level, ["a0", "b0", "a1", "b1"])),
+               ("bank_state_errors", bank_errors(time, lines, gates, level, BANK_LINES)),
                ("vg_lead_ns", vg_lead.min() * 1e9),
                ("vg_after_p1e_ns", vg_after.min() * 1e9),
                ("vg_rise_lead_ns", min(vg_rise) * 1e9),
-               ("vg_state_errors", bank_errors(time, early, gates, level, ["a0", "b0", "a1", "b1"])),
+               ("vg_state_errors", bank_errors(time, early, gates, level, BANK_LINES)),
                ("ckc_delay_ns", min(strobe) * 1e9),
                ("ckc_lead_ns", strobe_end.min() * 1e9),
                ("min_pulse_ns", min(pulse_widths(time, wave["p1"], level).min(),
@@ -384,7 +384,7 @@ BANK_LINES  = ["a0", "b0", "a1", "b1"]
 EARLY_LINES = ["a0e", "b0e", "a1e", "b1e"]
 
 # paired edges that set the charge transfer: each edge of the second group
-# against the latest edge of the first before it
+# against the nearest edge of the first (paired_spacings)
 PAIRS = [
     ("p1e_p1_rise",     ["p1e"], "rise", ["p1"], "rise"),
     ("p1e_p1_fall",     ["p1e"], "fall", ["p1"], "fall"),

@@ -89,11 +89,7 @@ XDUT_PINS   = ["vdd", "0", "clk", "en", "inp", "inn", "det", "ready"]
 
 # EN swept across this CLK rising edge, with the phases bench's lumped loads
 CAPTURE_EDGE = 1.5e-6
-PHASE_LOADS  = [("p1", "250f"), ("p1b", "250f"), ("p2", "250f"), ("p2b", "250f"),
-                ("p1e", "150f"), ("p2e", "150f"), ("a0", "80f"), ("a0b", "80f"),
-                ("a1", "80f"), ("a1b", "80f"), ("b0", "80f"), ("b0b", "80f"),
-                ("b1", "80f"), ("b1b", "80f"), ("a0e", "20f"), ("a1e", "20f"),
-                ("b0e", "20f"), ("b1e", "20f"), ("ckc", "20f"), ("gclk", "20f")]
+PHASES_DECK  = "benches/phases.sp"
 
 # phase figures that every long run prints and its own rows hold
 LINE_FIGURES = ("gap_min_ns", "early_ns", "bank_edges_in_phase", "bank_state_errors",
@@ -287,7 +283,6 @@ def views():
               % (label, edges.switching_instants(time, wave, level, start, stop, ports)))
 
 
-
 def capture():
     """Where the clock gate's latch, which the view leaves out, captures EN."""
     root = os.getcwd()
@@ -298,12 +293,22 @@ def capture():
     print("enable_margin_ns = %.1f" % ((CLOCK - T_ENABLE % CLOCK - boundary) * 1e9))
 
 
+def phase_loads(root):
+    """The lumped line loads of the phases bench, as its deck gives them."""
+    with open(os.path.join(root, PHASES_DECK)) as handle:
+        loads = [line.split() for line in handle if line[:1] in "cC"]
+    if not loads or any(len(words) != 4 or words[2] != "0" for words in loads):
+        raise ngspice.SimulationError("%s: no lumped loads to ground in the form C name net 0 value"
+                                      % PHASES_DECK)
+    return loads
+
+
 def capture_deck(vdd, root, lead):
     """The phase generator alone, EN rising `lead` before a CLK rising edge."""
     header = ngspice.environment("SIGNOFF_HEADER")
     netlist = ngspice.environment("SIGNOFF_NETLIST")
     edge = CAPTURE_EDGE
-    loads = ["c%s %s 0 %s" % (name, name, load) for name, load in PHASE_LOADS]
+    loads = [" ".join(words) for words in phase_loads(root)]
     return "\n".join([
         "naktone phase generator, EN against the CLK edge",
         ".include %s" % header,

@@ -15,6 +15,8 @@ import re
 
 import numpy as np
 
+from benches.edges import crossings
+
 Instance = collections.namedtuple("Instance", "name kind pins line")
 
 # pin order of each kit cell, output first, and how each input drives the
@@ -148,16 +150,6 @@ class Netlist:
 
 
 # ---------------------------------------------------------------- edges
-
-def crossings(time, signal, level, direction):
-    above = signal > level
-    if direction == "rise":
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    step = signal[index + 1] - signal[index]
-    return time[index] + (level - signal[index]) / step * (time[index + 1] - time[index])
-
 
 def opposite(direction):
     return "fall" if direction == "rise" else "rise"
