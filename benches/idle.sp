@@ -4,6 +4,7 @@
 * and the clocked energy at the clock gate are both counted.
 
 .include $ROOT/build/synth/search_gates.spice
+.include $ROOT/spice/search.spice
 .include $ROOT/spice/phase_gen.spice
 .include $ROOT/spice/branch.spice
 .include $ROOT/spice/bank.spice

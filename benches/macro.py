@@ -51,7 +51,8 @@ TONE_PHASE_DEG = 0.0
 PHASE_LEVEL = "spice/phase_gen.spice"
 LEVELS = [PHASE_LEVEL, "spice/branch.spice", "spice/bank.spice",
           "spice/integrator1.spice", "spice/integrator2.spice",
-          "spice/integrator3.spice", "spice/filter.spice", "spice/naktone.spice"]
+          "spice/integrator3.spice", "spice/filter.spice", "spice/search.spice",
+          "spice/naktone.spice"]
 SEARCH_VIEW = "spice/search_cosim.spice"
 
 BANK_NODES = ["vap", "van", "vbp", "vbn", "oap", "oan", "obp", "obn"]

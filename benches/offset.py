@@ -33,6 +33,7 @@ DECK = """\
 .include {header}
 .include {netlist}
 .include {search}
+.include {wrapper}
 * XSPICE tightens trtol to 1, which stalls the step at slow_cold clock edges,
 * while 7 moves slow_cold trip points by several mV. 3 is stable at all three.
 * At reltol 1e-4 the step grew past 1 ns through the latch's regeneration and
@@ -217,6 +218,7 @@ def main():
     deck = workdir / "offset.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist,
                                 search=workdir / "search_cosim.spice",
+                                wrapper=ROOT / "spice" / "search.spice",
                                 common=COMMON_V))
 
     session = Session(deck, workdir)

@@ -6,7 +6,7 @@
 Every cell whose output is a port of phase_gen stays at transistor level
 and drives its real load. Every other cell becomes an XSPICE primitive of
 the same function, with its delays read from a transistor run of the same
-macro at the same corner. The MOS capacitors that set the slow delays are
+macro at the same corner. The capacitors that set the slow delays are
 inside those delays.
 """
 

@@ -24,16 +24,23 @@ Xearly1  p1e p1_int vdd vss                           sg13g2_buf_2   ; 150 fF in
 Xearly2  p2e p2_int vdd vss                           sg13g2_buf_2
 
 * main phases and complements
-* The tied nor4 pulls up through four series pMOS, so its MOS load sets
-* a fall delay of about 3 ns at typ and 1.8 ns at fast_hot.
+* The tied nor4 pulls up through four series pMOS, so its capacitor sets
+* a fall delay of about 3 ns at typ and 1.8 ns at fast_hot. The delay
+* nodes of the p1 arm sit at 0 V in power-down, where a thin-oxide pMOS
+* capacitor would invert and draw gate current (31 nA for 100 um2 at ff,
+* 27 C and 1.32 V), so that arm's capacitors are thick-oxide pMOS, which
+* draw none. Their capacitance halves as the node rises from 0.5 to 0.8 V
+* (ff, 1.32 V), so the node crosses the next gate's threshold quickly.
+* The p2 arm's nodes sit at VDD in power-down, and its thin-oxide
+* capacitors draw no gate current there.
 Xhold1   hold1_n p1_int p1_int p1_int p1_int vdd vss  sg13g2_nor4_1
-Xhold1c  vdd hold1_n vdd vdd sg13_lv_pmos w=5u l=3u ng=1 m=1   ; 15 um2 gate, p1e lead
+Xhold1c  vdd hold1_n vdd vdd sg13_hv_pmos w=7.5u l=6.7u ng=1 m=1   ; 50 um2 gate, p1e lead
 Xhold1i  hold1 hold1_n vdd vss                        sg13g2_inv_1
 Xdrv1a   hold1_b hold1 vdd vss                        sg13g2_inv_2
 Xdrv1    p1 hold1_b vdd vss                           sg13g2_inv_4   ; 250 fF in 0.5 ns
 Xdrv1b   p1b hold1 vdd vss                            sg13g2_inv_4
 Xhold2   hold2_n p2_int p2_int p2_int p2_int vdd vss  sg13g2_nor4_1
-Xhold2c  vdd hold2_n vdd vdd sg13_lv_pmos w=5u l=3u ng=1 m=1   ; as Xhold1c
+Xhold2c  vdd hold2_n vdd vdd sg13_lv_pmos w=5u l=3u ng=1 m=1   ; 15 um2 gate, p2e lead
 Xhold2i  hold2 hold2_n vdd vss                        sg13g2_inv_1
 Xdrv2a   hold2_b hold2 vdd vss                        sg13g2_inv_2
 Xdrv2    p2 hold2_b vdd vss                           sg13g2_inv_4
@@ -44,16 +51,16 @@ Xdrv2b   p2b hold2 vdd vss                            sg13g2_inv_4
 * the load. The first stage sets most of the gap, the second leaves time
 * for the bank lines to settle before the next phase rises.
 Xgap1a   gap1_n p1 p1 p1 p1 vdd vss                   sg13g2_nor4_1
-Xgap1c   vdd gap1_n vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1  ; 100 um2, 11 ns at fast_hot
+Xgap1c   vdd gap1_n vdd vdd sg13_hv_pmos w=18.5u l=17.8u ng=1 m=1 ; 330 um2, 13.2 ns gap at fast_hot
 Xgap1b   mid1 gap1_n vdd vss                          sg13g2_inv_1
 Xgap1d   late1_n mid1 mid1 mid1 mid1 vdd vss          sg13g2_nor4_1
-Xlate1c  vdd late1_n vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1   ; 16 um2, 2 ns at fast_hot
+Xlate1c  vdd late1_n vdd vdd sg13_hv_pmos w=7.6u l=7.1u ng=1 m=1   ; 54 um2, late1 delay
 Xgap1f   p1_late late1_n vdd vss                      sg13g2_inv_1
 Xgap2a   gap2_n p2 p2 p2 p2 vdd vss                   sg13g2_nor4_1
-Xgap2c   vdd gap2_n vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1  ; as Xgap1c
+Xgap2c   vdd gap2_n vdd vdd sg13_lv_pmos w=10u l=10u ng=1 m=1  ; 100 um2, 13.2 ns gap at fast_hot
 Xgap2b   mid2 gap2_n vdd vss                          sg13g2_inv_1
 Xgap2d   late2_n mid2 mid2 mid2 mid2 vdd vss          sg13g2_nor4_1
-Xlate2c  vdd late2_n vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1   ; as Xlate1c
+Xlate2c  vdd late2_n vdd vdd sg13_lv_pmos w=4u l=4u ng=1 m=1   ; 16 um2, 2 ns at fast_hot
 Xgap2f   p2_late late2_n vdd vss                      sg13g2_inv_1
 
 * bank state
