@@ -27,6 +27,7 @@ HALF_WIDTH_MV  = 1.5
 COMMON_V       = 0.6      # VOCM, the input common mode at every supply
 LOW_CODE       = 12
 HIGH_CODE      = 20
+MAX_CODE       = 31
 
 DECK = """\
 * offset bench: trim search, then trip points by bisection
@@ -229,11 +230,22 @@ def main():
 
             code = search_code(bench)
 
-            # trip points in mV of v(inp) - v(inn), out=1 above the trip point
-            residual = bench.trip(code, False, 0.0, 1.0)
-            at_16 = bench.trip(16, False, residual + (16 - code) * LSB_GUESS_MV)
-            at_low = bench.trip(LOW_CODE, False, at_16 + (LOW_CODE - 16) * LSB_GUESS_MV)
-            at_high = bench.trip(HIGH_CODE, False, at_16 + (HIGH_CODE - 16) * LSB_GUESS_MV)
+            # trip points in mV of v(inp) - v(inn), out=1 above the trip point,
+            # each code measured once
+            trips = {}
+
+            def trip_at(trial_code, guess, half_width=HALF_WIDTH_MV):
+                if trial_code not in trips:
+                    trips[trial_code] = bench.trip(trial_code, False, guess, half_width)
+                return trips[trial_code]
+
+            residual = trip_at(code, 0.0, 1.0)
+            for neighbour in (code - 1, code + 1):
+                if 0 <= neighbour <= MAX_CODE:
+                    trip_at(neighbour, residual + (neighbour - code) * LSB_GUESS_MV)
+            at_16 = trip_at(16, residual + (16 - code) * LSB_GUESS_MV)
+            at_low = trip_at(LOW_CODE, at_16 + (LOW_CODE - 16) * LSB_GUESS_MV)
+            at_high = trip_at(HIGH_CODE, at_16 + (HIGH_CODE - 16) * LSB_GUESS_MV)
             with_threshold = bench.trip(code, True, residual + 10 * LSB_GUESS_MV, 3.0)
     finally:
         session.close()
@@ -247,6 +259,7 @@ def main():
     print(f"residual_mv = {trim.residual_magnitude(residual):.4f}")
     print(f"raw_offset_mv = {raw:.4f}")
     print(f"lsb_mv = {lsb:.4f}")
+    print(f"step_max_mv = {trim.largest_step(trips, code):.4f}")
     print(f"threshold_mv = {trim.threshold_step(with_threshold, residual):.4f}")
 
 

@@ -90,6 +90,16 @@ def lsb_step(trip_low_code, trip_high_code, low_code, high_code):
     return (trip_high_code - trip_low_code) / (high_code - low_code)
 
 
+def largest_step(trips, code):
+    """Largest single-code step, in magnitude, from the code to either neighbour."""
+    steps = [trips[high] - trips[low] for low, high in ((code - 1, code), (code, code + 1))
+             if low in trips and high in trips]
+    if not steps:
+        raise MeasureError(f"no trip point next to code {code}")
+    _finite(*steps)
+    return max(steps, key=abs)
+
+
 def threshold_step(trip_with_threshold, trip_without):
     _finite(trip_with_threshold, trip_without)
     return trip_with_threshold - trip_without

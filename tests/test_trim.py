@@ -76,6 +76,26 @@ def test_residual_is_magnitude():
     assert trim.residual_magnitude(0.7) == pytest.approx(0.7)
 
 
+def test_largest_step_either_side():
+    assert trim.largest_step({11: -3.75, 12: -2.30, 13: 0.09}, 12) == pytest.approx(2.39)
+    assert trim.largest_step({11: -4.70, 12: -2.30, 13: 0.09}, 12) == pytest.approx(2.40)
+    assert trim.largest_step({15: -0.5, 16: 0.9}, 15) == pytest.approx(1.4)
+    assert trim.largest_step({0: -20.0, 1: -18.6}, 0) == pytest.approx(1.4)
+
+
+def test_largest_step_keeps_a_reversed_step():
+    assert trim.largest_step({7: 1.0, 8: -1.5, 9: -0.1}, 8) == pytest.approx(-2.5)
+
+
+def test_largest_step_needs_a_neighbour():
+    with pytest.raises(trim.MeasureError):
+        trim.largest_step({12: -2.3}, 12)
+    with pytest.raises(trim.MeasureError):
+        trim.largest_step({10: -5.0, 12: -2.3}, 12)
+    with pytest.raises(trim.MeasureError):
+        trim.largest_step({12: -2.3, 13: float("nan")}, 12)
+
+
 @pytest.mark.parametrize("bad", [None, float("nan"), float("inf")])
 def test_missing_trip_raises(bad):
     with pytest.raises(trim.MeasureError):

@@ -129,42 +129,44 @@ C {lab_pin.sym} 1820 0 0 0 {name=lMl8b lab=vss}
 
 T {input switches, cal=1 shorts both gates to vocm} 0 300 0 0 0.3 0.3 {}
 T {transmission gates: sized at slow_cold, where both halves are near threshold at vocm} 0 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {Narrower gates left the search's offset up to 2 mV from the held-code trials there,} 1600 340 0 0 0.2 0.2 {}
+T {likely the latch's kick-back through their unequal resistance.} 1600 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=Ms1 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 0 {name=lMs1d lab=inp}
 C {lab_pin.sym} -20 400 0 0 {name=lMs1g lab=calb}
 C {lab_pin.sym} 20 430 0 0 {name=lMs1s lab=gp}
 C {lab_pin.sym} 20 400 0 0 {name=lMs1b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Ms2 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=Ms2 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=lMs2s lab=inp}
 C {lab_pin.sym} 180 400 0 0 {name=lMs2g lab=cal}
 C {lab_pin.sym} 220 430 0 0 {name=lMs2d lab=gp}
 C {lab_pin.sym} 220 400 0 0 {name=lMs2b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms3 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Ms3 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 370 0 0 {name=lMs3d lab=inn}
 C {lab_pin.sym} 380 400 0 0 {name=lMs3g lab=calb}
 C {lab_pin.sym} 420 430 0 0 {name=lMs3s lab=gn}
 C {lab_pin.sym} 420 400 0 0 {name=lMs3b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Ms4 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 400 0 0 {name=Ms4 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 370 0 0 {name=lMs4s lab=inn}
 C {lab_pin.sym} 580 400 0 0 {name=lMs4g lab=cal}
 C {lab_pin.sym} 620 430 0 0 {name=lMs4d lab=gn}
 C {lab_pin.sym} 620 400 0 0 {name=lMs4b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Ms5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=Ms5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 0 {name=lMs5d lab=vocm}
 C {lab_pin.sym} 780 400 0 0 {name=lMs5g lab=cal}
 C {lab_pin.sym} 820 430 0 0 {name=lMs5s lab=gp}
 C {lab_pin.sym} 820 400 0 0 {name=lMs5b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Ms6 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 400 0 0 {name=Ms6 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 370 0 0 {name=lMs6s lab=vocm}
 C {lab_pin.sym} 980 400 0 0 {name=lMs6g lab=calb}
 C {lab_pin.sym} 1020 430 0 0 {name=lMs6d lab=gp}
 C {lab_pin.sym} 1020 400 0 0 {name=lMs6b lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Ms7 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Ms7 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 0 {name=lMs7d lab=vocm}
 C {lab_pin.sym} 1180 400 0 0 {name=lMs7g lab=cal}
 C {lab_pin.sym} 1220 430 0 0 {name=lMs7s lab=gn}
 C {lab_pin.sym} 1220 400 0 0 {name=lMs7b lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=Ms8 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 400 0 0 {name=Ms8 l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 0 {name=lMs8s lab=vocm}
 C {lab_pin.sym} 1380 400 0 0 {name=lMs8g lab=calb}
 C {lab_pin.sym} 1420 430 0 0 {name=lMs8d lab=gn}
@@ -349,6 +351,23 @@ C {lab_pin.sym} 2150 1450 0 0 {name=lCxpm lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2300 1420 0 0 {name=Cxn model=cap_cmim w=1.14u l=17.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 1390 0 0 {name=lCxnp lab=xn}
 C {lab_pin.sym} 2300 1450 0 0 {name=lCxnm lab=vss}
+T {calibration half step: one unit on xn during the search, held at VDD after it} 2500 1080 0 0 0.3 0.3 {}
+T {The search keeps the last code below the trip, so a step of half a code during} 2500 1120 0 0 0.2 0.2 {}
+T {the search centres the residual on zero instead of leaving up to a whole code.} 2500 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 1250 0 0 {name=Mpc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 1220 0 0 {name=lMpcs lab=xn}
+C {lab_pin.sym} 2480 1250 0 0 {name=lMpcg lab=calb}
+C {lab_pin.sym} 2520 1280 0 0 {name=lMpcd lab=cc}
+C {lab_pin.sym} 2520 1250 0 0 {name=lMpcb lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1250 0 0 {name=Mrc l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1220 0 0 {name=lMrcs lab=vdd}
+C {lab_pin.sym} 2780 1250 0 0 {name=lMrcg lab=cal}
+C {lab_pin.sym} 2820 1280 0 0 {name=lMrcd lab=cc}
+C {lab_pin.sym} 2820 1250 0 0 {name=lMrcb lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 2590 1420 0 0 {name=Cc model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {lab_pin.sym} 2590 1390 0 0 {name=lCcp lab=cc}
+C {lab_pin.sym} 2590 1450 0 0 {name=lCcm lab=vss}
+
 T {output held low in power-down, because a symmetric start left the output latch at mid-rail} 2000 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=Mpd l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 0 {name=lMpdd lab=out}
