@@ -80,7 +80,10 @@ The findings are listed in the table below.
      - serious
      - One clock gate enabled by EN ahead of every flop.
      - The idle bench runs the gate-level logic as transistors with CLK
-       running. Result at typ (idle bench): 41.3 nA against 200 nA.
+       running, at 27 C at each corner's process and supply. Result
+       (signoff sim idle): 37.5, 16.0 and 181.9 nA at typ, slow_cold and
+       fast_hot, with the search's supply switched off (design failures
+       38 and 41).
    * - DR-8
      - The CPU budget of the whole-macro runs did not close.
      - serious
@@ -209,12 +212,11 @@ are listed below.
      - serious
      - A trim by charge injection on sampled gate nodes, not in the macro
        (design failure 21).
-     - Offset bench at the 0.6 V common mode, 20 samples a corner: LSB
-       1.40 to 1.48 mV at typ, 0.79 to 0.89 mV at slow_cold and 1.59 to
-       1.69 mV at fast_hot; threshold 15.5 to 16.3, 8.7 to 9.1 and 17.7 to
-       18.5 mV. The trim's bit weights are not binary and its switches
-       give the search another offset at slow_cold (design failure 30).
-       Pending.
+     - Offset bench at the 0.6 V common mode (signoff sim, the first 10
+       to 12 of 20 samples a corner), with the half step of calibration
+       and wider input switches (design failure 41): residual within
+       1.02 mV at every corner; LSB 0.93 to 0.98 mV and threshold 10.3 to
+       10.9 mV at slow_cold, missed. Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious

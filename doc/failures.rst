@@ -624,3 +624,280 @@ Cause: the floating stack nodes of the tied nor4 cells are a likely
 cause of item 24's stops. Fix: not taken in this netlist, because the
 phases bench's operating point at slow_cold fails with it and the typ
 whole-macro run, which sets CI's wall time, has not been run on it.
+
+38. Power-down current at the fast process
+------------------------------------------
+
+The specification's power-down limit names 27 C and no process or
+supply, so it holds at ff and 1.32 V as well. The idle bench there
+(signoff sim idle, fast_hot's process, supply and passives at 27 C) gave
+294.5 nA against 200 nA, where typ gave 56.9 nA. A run outside the
+project put each block, and each cell of the phase generator and the
+offset search, on its own 0 V source over 4 us of the idle deck: offset
+search 102.4 nA (its 15 flip-flops 42.5 nA), phase generator 159.2 nA,
+filter 14.8 nA, bias 13.9 nA and comparator 4.2 nA. In the phase
+generator 41.2 nA flowed through the three MOS capacitors of the p1 arm
+(Xgap1c 31.4 nA, Xlate1c 5.1 nA, Xhold1c 4.8 nA). p1 is held high in
+power-down, so their gates sit at 0 V under a channel at VDD and the thin
+oxide tunnels. The same capacitors of the p2 arm sit at VDD there and
+drew nothing. The clock gate drew 16.4 nA, most of it from the running
+CLK, and the drivers that hold p1, a0 and b0 high drew about 35 nA, much
+of it the gate current of the switches that they hold on.
+
+Cause: the offset search stays powered while EN is low, although EN low
+resets it, and the p1 arm's delay capacitors are MOS capacitors held in
+inversion in power-down. Fix: the search's logic and input buffers sit on
+a supply that an 8 um pMOS switches off while EN is low, and always-on
+and2 and or2 cells hold its outputs at their reset levels there (cal
+high, every other output low). The p1 arm's three capacitors are
+thick-oxide pMOS (sg13_hv_pmos, 50, 330 and 54 um2 of gate), whose gate
+current the kit's model puts at zero.
+
+MIM capacitors (cap_cmim, 200 fF, 1.31 pF and 204 fF) were tried there
+first. They kept the phases bench's gaps, but the whole-macro tone run at
+typ stopped with a time step too small at 53.521 us, 17 ns into the gap
+after p1 fell, in a clean-clone .ci/run and again in a 56 us run outside
+the project. The same netlist with the thin-oxide MOS capacitors put back
+ran past that point, as did the netlist before this change, both in 56 us
+runs. The cause was not shown. A linear capacitor keeps its full value
+while its node crosses the next gate's threshold, which makes the slow
+node at a gate input of item 24, while the thick-oxide capacitor's value
+halves as the node rises from 0.5 to 0.8 V (ff, 1.32 V).
+
+The idle bench then gives 36.5 nA at typ, 15.2 nA at slow_cold's process
+and supply and 175.0 nA at fast_hot's, all at 27 C (signoff sim idle),
+the same as with the MIM capacitors, and 36.5, 15.2 and 174.4 nA with the
+discharge nMOS below (signoff sim idle). The phases bench gives gaps of 19.27,
+25.19 and 13.20 ns at typ, slow_cold and fast_hot (19.27, 31.06 and
+13.20 ns before) and vg_line_lead 2.84, 3.84 and 2.13 ns (2.88, 4.66 and
+1.91 ns before) (signoff sim phases). In a clean-clone .ci/run of this
+netlist the tone run at typ went past 53.521 us (and was stopped near
+its end by the bench's 150-minute limit, item 39), but the tone run at
+slow_cold on the timed view stopped with a time step too small at
+57.048 us, 7 ns after the comparator's strobe rose, with V3 at -36 mV,
+where the netlist before this change ran to its end. Only the p1 arm's
+delays differ in that view (gap 25.19 against 31.06 ns at slow_cold), so
+the run reaches that strobe in another state; the stop is the
+comparator's regeneration of items 27 and 28. The same deck with
+reltol 1e-4, outside the project, went past that point to 60 us, so the
+step control lost the regeneration there. Not mended: the rows of the
+tone run at slow_cold stand in the pending list.
+
+In the same .ci/run, samples 3 and 14 of the offset bench at slow_cold
+failed their transient operating point, as they had in the .ci/run with
+the MIM capacitors. With EN low at time zero the open switch left the
+logic supply floating, and at -40 C its leakage was too small to settle
+it (the offset bench, unlike the whole-macro deck, has no rshunt). A
+1 GOhm resistor from that supply to VSS, outside the project and with
+the same mismatch draws, let sample 3 through its operating point. Fix: a
+0.5 um nMOS gated by EN's complement holds the logic supply at VSS in
+power-down and sinks the switch's leakage. In the .ci/run of that
+netlist the tone run at slow_cold stopped earlier still, with a time step
+too small at 5.065 us of the view's transistor run, 65 ns after a CLK
+edge, while the quiet run's view at slow_cold was built; not mended. In the per-cell run the search drew 23.7 nA with
+its supply switched off. A run outside the project enabled the gate-level
+search with its switch, clocked it and fed it a fixed comparator pattern:
+at typ and slow_cold it ended at the same code (01100) and READY time
+(13.75 us) as the RTL view, and the switched supply dipped to 0.996 V and
+0.923 V at the clock edges. The long runs keep the RTL view behind the
+same switch and isolation cells.
+
+The offset bench's netlist gained the switch and the isolation cells
+ahead of the comparator, and ngspice draws mismatch in netlist order, so
+each sample of that bench now draws other values for the comparator than
+it did before.
+
+39. Run time of the sign-off run on this machine
+------------------------------------------------
+
+On 2026-12-25 this 8-core machine ran the same decks about 1.7 times
+slower per CPU second than in the sign-off and .ci/run runs of
+2026-12-24: the view's transistor run at fast_hot took 335 CPU s alone
+against 209 to 215 s then, and 56 us of the typ tone run took 1540 CPU s
+(27.5 CPU s per us) with seven runs side by side, against 16.26 per us
+over the whole run then, both on the netlist before item 38. In the .ci/run of
+this netlist the view runs cost about 17 CPU s per us with eight jobs
+side by side, against 9.5 in 60 us runs with seven. At these speeds one
+typ run of the whole macro on transistors takes about two hours, longer
+than CI's 120 minutes, and in the .ci/run the 30 mVpp runs had not
+started 40 minutes into the sign-off run. Two cuts were tried and not taken. KLU as the
+linear solver ([spice] options) took 12% less CPU on an 8 us typ slice
+with the same time points, but the view runs and the view's transistor
+runs at slow_cold and fast_hot then stopped with a time step too small
+at 2.75 to 3.5 us, on this netlist and on the one before it. Breakpoint
+windows of 10 ns in place of the 50 ns of item 8 stopped two 56 us typ
+runs at 10.02 and 14.52 us, 17 ns after a clock edge, and cost more CPU
+per us before that (33.7 against about 21). In the .ci/run of this
+netlist, with runs outside the project sharing the machine, the typ tone
+and quiet runs were stopped by the tone bench's 150-minute limit after
+about 7,300 CPU s each, near their end. macro_cpu stays pending.
+
+40. Comparator regeneration in the long runs (second tail not taken)
+--------------------------------------------------------------------
+
+The view's transistor run of the tone run at slow_cold stopped with a
+time step too small at 5.065 us in the .ci/run of item 38, and again at
+the same time in a run of the same deck outside the project. The
+waveforms to the stop show the comparator regenerating 20 ns after its
+strobe: xp and xn at 0.38 and 0.41 V, falling at 0.03 V/ns, outp at
+0.67 V and outn at 0.85 V, reached by a step of 3.1 ns. The same deck
+with itl4=100, or with gmin=1e-12, stopped at the same time. A typ run
+outside the project with breakpoint windows of 30 ns in place of 50 ns
+stopped at 7.034 us, 34 ns after the clock edge and 9 ns after the
+strobe, in the same state (outp at 0.83 V, falling at 0.1 V/ns, after a
+step of 0.47 ns). The slow_cold stop at 57.048 us of item 38, 7 ns
+after the strobe, and the offset bench's stops of item 27 are likely the
+same regeneration; their waveforms were not read for it.
+
+Cause: the StrongARM's tail (0.5 um by 2 um) discharges xp and xn,
+about 100 fF each, at 0.03 V/ns at slow_cold and 0.07 V/ns at typ, and
+every current of the regeneration also passes through it, so the latch
+regenerates from slow ramps for about 10 ns at typ and 20 ns at
+slow_cold after the strobe. The time step grows on the ramp, and the
+regeneration then falls inside one step. At typ the 50 ns windows of
+item 8 happen to cover the decision, at slow_cold they do not.
+
+Trial: a second tail, a 1 um by 0.5 um nMOS, turned on by a NAND of xp
+and xn once either is below the NAND's threshold, after the latch's
+nMOS have taken the decision. Both nodes sit at VDD while the strobe is
+low, so the second tail is off then and in power-down. A 2 um by
+0.13 um second tail flipped every decision to one side (the offset
+bench at typ found no trip below 60 mV). With 1 um by 0.5 um the offset
+bench without mismatch, outside the project, gave the same code (15),
+residual (0.52, 0.02 and 0.52 mV), threshold (15.52, 8.73 and 18.48 mV)
+and LSB (1.400, 0.797 against 0.802, and 1.593 mV) at typ, slow_cold
+and fast_hot as before, for about 10% more CPU. On that netlist the
+slow_cold tone run's view was built through 12.75 us, and the typ 8 us
+slice with 30 ns windows ran to its end with 20% fewer time points
+than with 50 ns (5206 against 6472); the windows stay at 50 ns.
+
+In the .ci/run of that netlist the tone run at slow_cold ran to its end
+on the timed view (2 trips, READY 11.751 us, centre gain 5.654 dB), but
+two runs stopped with a time step too small in a comparator decision.
+The tone run at typ stopped at 63.033 us, 7.9 ns after the strobe, with
+the second tail already on (its gate at 0.69 V) and the output latch
+flipping (comp at 0.53 V, rising at 1.3 V/ns), on steps of 0.2 ns
+inside the breakpoint windows. The quiet run at slow_cold on the timed
+view stopped at 152.048 us, at the onset of the regeneration: xp and xn
+at 0.72 and 0.62 V, falling at 0.06 V/ns, outp and outn 6 mV apart, on
+steps of 1.1 to 1.7 ns, before the second tail turns on. Both runs had
+gone past those times in the .ci/run of item 38's netlist before its
+discharge nMOS. Runs of the same
+decks outside the project, with every node saved from 62.95 and
+151.9 us, stopped at the same times and showed these states. So the
+second tail ends the crawl after the decision, but the run still stops
+on the slow integration ramp into the latch at the onset, and at typ in
+a state the waveforms do not explain; the tail's current, which sets
+that ramp, also sets the trim's step through the pair's I/gm. Not
+mended. In the same
+.ci/run the capture bench at slow_cold and the integrators' bank runs at
+fast_hot, which hold no comparator, and the bank-return bench at
+fast_hot, which holds one, ran to their ends where they had stopped
+before (items 24 and 37) on the netlist of the sign-off run; the first
+two hold no comparator, so their runs are those of this netlist.
+
+The slow_cold tone run at 100 mVpp in that .ci/run drew 107.8 uA after
+calibration, against 79.9 uA at 30 mVpp in the same .ci/run and 78.9 uA
+in the sign-off run of the netlist before item 38. A comparator deck
+outside the project at slow_cold, with a 70 mV input held after the
+search, drew 50.8 uA from VDD with the second tail and 0.43 uA without
+it, so with a large input the second tail leaves a static current,
+whose path was not traced. The second tail is therefore
+taken out again, and the comparator is the one before this item; the
+.ci/run's figures of the benches that hold the comparator, which the
+README and the pending list quote, are of the netlist with the second
+tail. The stops of this item stand in the pending list, and the next
+step is an integration ramp into the latch that is fast at every corner,
+which also moves the trim's step.
+
+41. Residual offset of a whole trim step
+----------------------------------------
+
+A run outside the project (the comparator alone, connected as in the
+macro, with the shipped search logic choosing the code, typ, 20 mismatch
+samples) ended one sample's search at code 12 with a trip point of
+-2.30 mV, against 2 mV. Its trip points at codes 11 to 14
+were -3.75, -2.30, +0.09 and +1.62 mV, so the search kept, as it must,
+the last code whose trip point lies below zero, and the step from 12 to
+13 was 2.39 mV. Without mismatch each bit set alone moves the trip point
+by 1.74, 3.55, 6.48, 12.76 and 24.08 mV at typ. The offset bench's lsb_mv
+is the mean step from code 12 to 20, which hides such single steps.
+
+Cause: the search ends on the last code below the trip, so the residual
+reaches a whole code step, and single steps exceed 2 mV. At slow_cold a
+second cause adds to it: the search decides with its inputs shorted to
+VOCM through the calibration switches, the trials through the input
+switches, and with switches near threshold the two differ by up to 2 mV
+(item 30).
+
+Fix: while cal is high one more unit capacitor sits on xn through a
+pMOS as small as bit 0's, which lowers the trip point by half a code
+step, so the search's last code below the trip lies within about half a
+step of zero either side. After calibration a second pMOS holds that
+capacitor at VDD, off both nodes. The switch's junction stays on xn in
+both states, so its offset is trimmed out with the rest. The eight input and calibration switches are four
+times wider (16 um nMOS, 32 um pMOS). The offset bench now also prints
+step_max_mv, the larger single step from the final code to either
+neighbour, which the own row trim_step holds to 3.0 mV, twice the
+specified step; the residual is at most that step less the half step.
+
+The first try put the unit on xp, which raises the trip point, and the
+search then ended a code low (typ sample 1: code 15 at -0.98 mV where
+code 16 tripped at -0.73 mV). With the unit on xn and the switches as
+before, the offset bench (signoff sim offset, 20 samples) gave residuals
+of 0.02 to 1.02 mV at typ and, over 16 samples, at fast_hot, but 0.02 to
+2.23 mV at slow_cold, 3 of 19 over 2 mV: sample 1 ended at code 18 with
+a trip of +2.23 mV where code 17 tripped at +1.61 mV, and sample 7 at
+code 16 with -2.02 mV where code 17 tripped at -1.39 mV, so the search's
+own offset differed from the trials' by about 2 mV either way. With the
+wider switches as well (signoff sim offset) the residuals are 0.02 to
+1.02 mV at typ, 0.02 to 0.77 mV at slow_cold and 0.02 to 1.02 mV at
+fast_hot, over the first 12, 11 and 10 of 20 samples, where the runs were
+stopped to free the machine; with the dummy pMOS below they were 0.02 to
+0.95 mV over all 20 samples at slow_cold. The wider switches also raised
+the step and threshold at slow_cold, from 0.74 to 0.89 mV and 8.4 to
+9.4 mV to 0.93 to 0.98 mV and 10.3 to 10.9 mV, still below their windows
+(item 30, design review LR-4). trim_step is 1.38 to 2.17 mV at typ, 1.05
+to 1.38 mV at slow_cold and 1.38 to 2.55 mV at fast_hot.
+
+A dummy pMOS from the capacitor to xp, gate at VDD, was first added to
+match that junction. With it the idle bench's operating point failed at
+slow_cold's process and supply at 27 C (gmin and source stepping both
+failed, signoff sim idle), and converged without it, or with rshunt; the
+dummy was therefore left out. The idle bench then gives 37.5, 16.0 and
+181.9 nA at typ, slow_cold and fast_hot (signoff sim idle, 36.5, 15.2 and
+174.4 nA before this change), and bankreturn at typ 0.99975 and 0.94103
+(signoff sim bankreturn).
+
+The trip points carry the memory of the comparator's recent decisions
+of item 30: a bisection's later trials follow the decision before them,
+so the measured trip lies next to a point tried early, and the residuals
+cluster near 0, 0.5 and 1 mV. The figures therefore carry about the
+0.45 mV of that memory. Its source is not found.
+
+42. CI run time with the offset and idle rows at every corner
+--------------------------------------------------------------
+
+The locked limits now take residual_offset with 20 samples at all three
+corners and powerdown_current at all three, and the sign-off run starts
+its runs in the order of the rows, so 60 offset samples (about 200 CPU s
+each with eight jobs side by side, signoff sim offset) and three idle
+runs (about 13 minutes each with eleven jobs side by side, signoff sim
+idle) stand ahead of the
+three 30 mVpp tone runs. A 12.75 us slice of the typ tone deck, outside
+the project, took 21.5 to 21.9 CPU s per us alone on this machine on the
+evening of 2026-12-25 (AMD EPYC family 25, against family 23 in the
+morning), so each typ whole-macro run needs about 95 minutes alone.
+By these figures the typ 30 mVpp run starts about an hour into the
+sign-off run and cannot end within CI's 120 minutes. Three cuts were measured on the
+slice and not taken: breakpoints every 2 ns in the guard windows
+(19.8 CPU s per us), xtrtol=3 (18.1) and both together, which stopped
+with a time step too small at 7.02 us in a comparator decision. In the
+offset bench a reltol of 1e-4 in place of 1e-5 took 40% less CPU, but a
+slow_cold sample stopped with a time step too small at 22.3 us, and a
+shorter trial strobe (40 ns high in place of 120 ns) gave the same
+figures for the same CPU. The offset bench's points sit in the first
+nanosecond after each strobe edge and in a slow settling of the latch
+from 200 ns after it, which reltol 1e-5 follows. Not mended: the cost of
+the typ runs is the phase generator's (design review LR-14), and macro_cpu
+stays pending.
