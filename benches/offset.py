@@ -74,14 +74,33 @@ cready ready 0 10f
 cdet   det   0 10f
 
 * bench control: sel=0 gives the search, sel=1 the fixed levels
-vsel selr 0 dc 0
-vbcal bcal 0 dc 0
-vbthr bthr 0 dc 0
-vbt0 bt0 0 dc 0
-vbt1 bt1 0 dc 0
-vbt2 bt2 0 dc 0
-vbt3 bt3 0 dc 0
-vbt4 bt4 0 dc 0
+* Each level is altered between trials, so it reaches its cell through
+* 10 kOhm and 2 fF as an edge. A level stepped straight onto a cell's
+* gate stopped one slow_cold sample with a time step too small.
+vsel  selv  0 dc 0
+vbcal bcalv 0 dc 0
+vbthr bthrv 0 dc 0
+vbt0  bt0v  0 dc 0
+vbt1  bt1v  0 dc 0
+vbt2  bt2v  0 dc 0
+vbt3  bt3v  0 dc 0
+vbt4  bt4v  0 dc 0
+rsel  selv  selr 10k
+rbcal bcalv bcal 10k
+rbthr bthrv bthr 10k
+rbt0  bt0v  bt0  10k
+rbt1  bt1v  bt1  10k
+rbt2  bt2v  bt2  10k
+rbt3  bt3v  bt3  10k
+rbt4  bt4v  bt4  10k
+csel  selr  0 2f
+cbcal bcal  0 2f
+cbthr bthr  0 2f
+cbt0  bt0   0 2f
+cbt1  bt1   0 2f
+cbt2  bt2   0 2f
+cbt3  bt3   0 2f
+cbt4  bt4   0 2f
 xbsel sel selr vdd 0 sg13g2_buf_1
 xmcal cal cal_s bcal sel vdd 0 sg13g2_mux2_1
 xmthr thr thr_s bthr sel vdd 0 sg13g2_mux2_1

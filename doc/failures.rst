@@ -869,6 +869,15 @@ dummy was therefore left out. The idle bench then gives 37.5, 16.0 and
 174.4 nA before this change), and bankreturn at typ 0.99975 and 0.94103
 (signoff sim bankreturn).
 
+In the clean-clone .ci/run of this netlist, slow_cold sample 10 of the
+offset bench stopped with a time step too small at 20.9 us, at the first
+step after the bench had altered its trim levels from code 12 to code 20
+between trials. The bench's level sources then stepped straight onto the
+muxes' gates. Fix: each bench level reaches its cell through 10 kOhm and
+2 fF, an edge of about 20 ps. The same sample, rerun on the .ci/run's
+header and netlist outside sign-off, then ran to its end (code 17,
+residual 0.02 mV).
+
 The trip points carry the memory of the comparator's recent decisions
 of item 30: a bisection's later trials follow the decision before them,
 so the measured trip lies next to a point tried early, and the residuals
@@ -884,8 +893,8 @@ its runs in the order of the rows, so 60 offset samples (about 200 CPU s
 each with eight jobs side by side, signoff sim offset) and three idle
 runs (about 13 minutes each with eleven jobs side by side, signoff sim
 idle) stand ahead of the
-three 30 mVpp tone runs. A 12.75 us slice of the typ tone deck, outside
-the project, took 21.5 to 21.9 CPU s per us alone on this machine on the
+three 30 mVpp tone runs. A 12.75 us slice of the typ tone deck of the
+netlist before item 41, outside the project, took 21.5 to 21.9 CPU s per us alone on this machine on the
 evening of 2026-12-25 (AMD EPYC family 25, against family 23 in the
 morning), so each typ whole-macro run needs about 95 minutes alone.
 By these figures the typ 30 mVpp run starts about an hour into the
