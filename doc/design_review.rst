@@ -212,11 +212,11 @@ are listed below.
      - serious
      - A trim by charge injection on sampled gate nodes, not in the macro
        (design failure 21).
-     - Offset bench at the 0.6 V common mode (signoff sim, the first 10
-       to 12 of 20 samples a corner), with the half step of calibration
-       and wider input switches (design failure 41): residual within
-       1.02 mV at every corner; LSB 0.93 to 0.98 mV and threshold 10.3 to
-       10.9 mV at slow_cold, missed. Pending.
+     - Offset bench at the 0.6 V common mode, 20 samples a corner (the
+       clean-clone .ci/run of 2026-12-25 evening), with the half step of
+       calibration and wider input switches (design failure 41): residual
+       within 1.02 mV at every corner; LSB 0.93 to 0.98 mV and threshold
+       10.3 to 10.9 mV at slow_cold, missed. Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious

@@ -857,8 +857,11 @@ stopped to free the machine; with the dummy pMOS below they were 0.02 to
 0.95 mV over all 20 samples at slow_cold. The wider switches also raised
 the step and threshold at slow_cold, from 0.74 to 0.89 mV and 8.4 to
 9.4 mV to 0.93 to 0.98 mV and 10.3 to 10.9 mV, still below their windows
-(item 30, design review LR-4). trim_step is 1.38 to 2.17 mV at typ, 1.05
-to 1.38 mV at slow_cold and 1.38 to 2.55 mV at fast_hot.
+(item 30, design review LR-4). In the clean-clone .ci/run of this
+netlist the residual is at most 1.02, 0.89 and 1.02 mV over 20, 19 and 20
+samples at typ, slow_cold and fast_hot (the twentieth slow_cold sample is
+below), and trim_step is 1.38 to 2.17 mV, 1.05 to 1.38 mV and 1.38 to
+2.55 mV.
 
 A dummy pMOS from the capacitor to xp, gate at VDD, was first added to
 match that junction. With it the idle bench's operating point failed at
@@ -889,24 +892,27 @@ cluster near 0, 0.5 and 1 mV. The figures therefore carry about the
 
 The locked limits now take residual_offset with 20 samples at all three
 corners and powerdown_current at all three, and the sign-off run starts
-its runs in the order of the rows, so 60 offset samples (about 200 CPU s
-each with eight jobs side by side, signoff sim offset) and three idle
-runs (about 13 minutes each with eleven jobs side by side, signoff sim
-idle) stand ahead of the
-three 30 mVpp tone runs. A 12.75 us slice of the typ tone deck of the
-netlist before item 41, outside the project, took 21.5 to 21.9 CPU s per us alone on this machine on the
-evening of 2026-12-25 (AMD EPYC family 25, against family 23 in the
-morning), so each typ whole-macro run needs about 95 minutes alone.
-By these figures the typ 30 mVpp run starts about an hour into the
-sign-off run and cannot end within CI's 120 minutes. Three cuts were measured on the
-slice and not taken: breakpoints every 2 ns in the guard windows
-(19.8 CPU s per us), xtrtol=3 (18.1) and both together, which stopped
-with a time step too small at 7.02 us in a comparator decision. In the
-offset bench a reltol of 1e-4 in place of 1e-5 took 40% less CPU, but a
-slow_cold sample stopped with a time step too small at 22.3 us, and a
-shorter trial strobe (40 ns high in place of 120 ns) gave the same
-figures for the same CPU. The offset bench's points sit in the first
-nanosecond after each strobe edge and in a slow settling of the latch
-from 200 ns after it, which reltol 1e-5 follows. Not mended: the cost of
-the typ runs is the phase generator's (design review LR-14), and macro_cpu
-stays pending.
+its runs in the order of the rows, so 60 offset samples and three idle
+runs stand ahead of the three 30 mVpp tone runs. In the clean-clone
+.ci/run of this netlist on the evening of 2026-12-25 the offset samples
+took about 200 CPU s each with eight jobs side by side, the 30 mVpp runs
+started 43 minutes into the run, and the typ whole-macro runs cost 18.62
+(tone, to its stop) and 19.49 (quiet) CPU s per us, so the typ 30 mVpp
+run alone needs about 85 minutes. It was still running 2 h 10 min after
+the .ci/run started, with every other run ended, so that .ci/run passed
+CI's 120 minutes. The 30 mVpp runs would need to start about 25 minutes
+earlier, which needs the offset samples at about half their cost.
+
+Three cuts were measured on a 12.75 us slice of the typ tone deck of the
+netlist before item 41, outside the project, and not taken: breakpoints
+every 2 ns in the guard windows (19.8 against 21.9 CPU s per us),
+xtrtol=3 (18.1) and both together, which stopped with a time step too
+small at 7.02 us in a comparator decision. In the offset bench a reltol
+of 1e-4 in place of 1e-5 took 40% less CPU, but a slow_cold sample
+stopped with a time step too small at 22.3 us, and a shorter trial
+strobe (40 ns high in place of 120 ns) gave the same figures for the
+same CPU. Most of the offset bench's points sit in the first nanosecond
+after each strobe edge and in a slow settling of the latch from 200 ns
+after it, which reltol 1e-5 follows. Not mended: the cost of the typ runs
+is the phase generator's (design review LR-14), and macro_cpu stays
+pending.

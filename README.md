@@ -84,60 +84,61 @@ its delays read from a transistor run at the same corner. At typ every
 cell of every bench is at transistor level. At slow_cold and fast_hot the
 tone and quiet benches simulate the phase generator as its timed view
 (section 2.2), and every other bench keeps every cell at transistor level.
-".ci/run" is the `.ci/run` on a clean clone on 2026-12-25 of an earlier
-netlist, whose comparator had a second tail (design failure 40, taken out
-because it drew a static current), input switches a quarter as wide and
-no calibration half step (design failure 41); its sign-off run
-(`signoff run signoff/naktone.toml`) is read here from its run folders,
-since it ran past CI's 120 minutes (section 4). The figures of the
-benches that hold the comparator (tone, quiet, slowbias, views and
-bankreturn) are therefore of that netlist, and the others (phases,
-capture, integrators, stability, startup, bias_ok, supply_trip and tgate)
-of this one. The offset and idle figures are of this netlist, from
-signoff sim; the offset runs were stopped after 12, 11 and 10 of their 20
-samples at typ, slow_cold and fast_hot to free the machine for a
-`.ci/run`, so their figures are of those samples. "sign-off run" is the sign-off run
-made in the working tree on 2026-12-24 on the netlist before the
-power-down change of design failure 38; it is named only where the
-.ci/run gave no figure. "signoff sim" is one bench of this netlist run
-with `signoff sim signoff/naktone.toml BENCH --corner CORNER`. Rows
-marked pending are in `signoff/pending` with their reasons, and only
-SIGNOFF PASS is signed off.
+"evening .ci/run" is the `.ci/run` on a clean clone of this netlist on
+the evening of 2026-12-25. Its sign-off run (`signoff run
+signoff/naktone.toml`) is read here from its run folders, and most
+figures are from it. Its offset bench still stepped its trim levels
+straight onto the muxes' gates, which stopped slow_cold sample 10
+(design failure 41); that sample was rerun with the bench's present level
+edges outside sign-off. ".ci/run" is the `.ci/run` of the morning of
+2026-12-25, on an earlier netlist whose comparator had a second tail
+(design failure 40), input switches a quarter as wide and no calibration
+half step (design failure 41); it is named for the benches without the
+comparator (phases, capture, stability, startup, bias_ok, supply_trip)
+and where the evening run gave no figure. "sign-off run" is the sign-off
+run made in the working tree on 2026-12-24 on the netlist before the
+power-down change of design failure 38, named only where neither .ci/run
+gave a figure. "signoff sim" is one bench of this netlist run with
+`signoff sim signoff/naktone.toml BENCH --corner CORNER`. Rows marked
+pending are in `signoff/pending` with their reasons, and only SIGNOFF
+PASS is signed off.
 
 ### 2.1 Rows of the specification
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| detect_typ | at least 1 trip per tone period | stopped at 63.033 us (pending); 2 trips (sign-off run) | | | tone, .ci/run |
-| detect | at least 1 trip per tone period | stopped at 63.033 us (pending) | 2 trips (view); without the second tail the view build stops at 5.065 us (pending) | 2 trips (view) | tone, .ci/run |
-| quiet | 0 trips | stopped by the bench's 150-minute limit (pending) | stopped at 152.048 us (view, pending) | 0 (view) | quiet, .ci/run |
-| calibration_time | at most 25 us | no figure, run stopped (pending) | 11.75 us (view); see detect (pending) | 11.75 us (view) | tone, .ci/run |
+| detect_typ | at least 1 trip per tone period | stopped at 149.031 us (pending); 2 trips (sign-off run) | | | tone, evening .ci/run |
+| detect | at least 1 trip per tone period | stopped at 149.031 us (pending) | 2 trips (view) | stopped at 69.023 us (view, pending) | tone, evening .ci/run |
+| quiet | 0 trips | 0 | stopped at 66.050 us (view, pending) | 0 (view) | quiet, evening .ci/run |
+| calibration_time | at most 25 us | no figure, run stopped (pending) | 11.75 us (view) | no figure, run stopped (pending); 11.75 us in the quiet run (view) | tone, evening .ci/run |
 | bias_startup | at most 10 us | 0.073 us | 0.123 us | 0.086 us | startup, .ci/run |
-| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV | 0.77 mV | 1.02 mV | offset, signoff sim |
+| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV | 0.89 mV (19 samples); 0.02 mV in sample 10 rerun | 1.02 mV | offset, evening .ci/run |
 | phase_margin | at least 55 deg | 79.0 deg | 73.4 deg | 78.1 deg | stability, .ci/run |
 | stopband | at least 40 dB (model) | not built (pending) | not built | not built | |
 | gain_agreement | at most 1 dB (model against transistors) | not built (pending) | not built | not built | |
-| active_current | at most 250 uA, typ | no figure, run stopped (pending); 138.3 uA (sign-off run) | | | tone, .ci/run |
+| active_current | at most 250 uA, typ | no figure, run stopped (pending); 138.3 uA (sign-off run) | | | tone, evening .ci/run |
 | powerdown_current | at most 200 nA at 27 C, each corner's process and supply | 37.5 nA | 16.0 nA | 181.9 nA | idle, signoff sim |
 | logic_bench, logic_reset | 0 | not built (pending) | | | |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | | | |
-| detect_30mv (stretch) | at least 1 trip per tone period | ran to its end; its figure was not read here | 2 trips (view) | 0 trips (view) | tone at 30 mVpp, .ci/run |
-| duty_current (stretch) | at most 5 uA, typ | no figure, run stopped; 1.43 uA (sign-off run) | | | tone, .ci/run |
+| detect_30mv (stretch) | at least 1 trip per tone period | still running past CI's 120 minutes | stopped at 22.047 us (view) | 1 trip (view) | tone at 30 mVpp, evening .ci/run |
+| duty_current (stretch) | at most 5 uA, typ | no figure, run stopped; 1.43 uA (sign-off run) | | | tone, evening .ci/run |
 
 "(view)" marks a figure of a run on the timed view of the phase generator;
 every other figure is of a run with every cell at transistor level. The
-worst-phase V3 sample of the 100 mVpp tone is 67.8 and 69.7 mV at
-slow_cold and fast_hot (.ci/run) and was 69.8 mV at typ (sign-off run),
-48.8 to 50.8 mV above the 19 mV top of the threshold window. These
+worst-phase V3 sample of the 100 mVpp tone is 68.0 mV at slow_cold
+(evening .ci/run), 49.0 mV above the 19 mV top of the threshold window,
+and was 69.8 and 69.7 mV at typ and fast_hot in earlier runs (sign-off
+run, .ci/run). These
 samples, and the margins, are of V3 held in the middle of p1. The
 comparator strobes early in that phase, before V3 has settled from the
 clock edge, so it decides on less than the held sample and the margin it
 sees is smaller. The tone at
-30 mVpp is a stretch row. In the .ci/run its worst-phase V3 sample was
-20.3 mV at slow_cold, 1.3 mV over the threshold window's top, and it gave
-2 trips, and 20.9 mV at fast_hot, which gave no trip against that
-corner's 17.7 to 18.5 mV threshold although the held sample was above
-it; the typ run ran to its end, and its figure was not read here.
+30 mVpp is a stretch row. In the morning's .ci/run its worst-phase V3
+sample was 20.9 mV at fast_hot, which gave no trip against that corner's
+17.7 to 18.5 mV threshold although the held sample was above it. In the
+evening .ci/run, with the comparator's calibration half step, the held
+sample at fast_hot was 21.3 mV and gave at least one trip in every
+period, and the slow_cold run stopped at 22.047 us.
 
 The project's own rows, for the windows that the design review asks for,
 are below in the same form. The trim rows, the residual at every corner
@@ -145,13 +146,13 @@ and the bias rows take 20 or 100 samples with mismatch.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| centre_gain | 5.5 to 6.5 dB | no figure, run stopped (pending); 5.91 dB (sign-off run) | 5.65 dB (view); see detect (pending) | 5.89 dB (view) | tone, .ci/run |
-| macro_cpu | at most 2.3 CPU s per us | 34.03 to the stop (pending) | 14.35 (view, pending) | 14.73 (view, pending) | tone, .ci/run |
-| slow_bias_ready | at most 25 us, slow_cold | | 21.75 us, bias_ok 10.45 us after enable | | slowbias, .ci/run |
-| trim_lsb | 1.1 to 1.9 mV, 20 samples, mean step over codes 12 to 20 | 1.35 to 1.45 mV | 0.93 to 0.98 mV (pending) | 1.59 to 1.69 mV | offset, signoff sim |
-| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 2.17 mV | 1.05 to 1.38 mV | 1.38 to 2.55 mV | offset, signoff sim |
-| trim_threshold | 11 to 19 mV, 20 samples | 15.5 to 15.6 mV | 10.3 to 10.9 mV (pending) | 17.7 to 18.5 mV | offset, signoff sim |
-| residual_corners | at most 2 mV, 20 samples | 1.02 mV | 0.77 mV | 1.02 mV | offset, signoff sim |
+| centre_gain | 5.5 to 6.5 dB | no figure, run stopped (pending); 5.91 dB (sign-off run) | 5.68 dB (view) | no figure, run stopped (pending); 5.89 dB (view, .ci/run) | tone, evening .ci/run |
+| macro_cpu | at most 2.3 CPU s per us | 18.62 to the stop (pending) | 7.12 (view, pending) | 6.00 to the stop (view, pending) | tone, evening .ci/run |
+| slow_bias_ready | at most 25 us, slow_cold | | 21.75 us, bias_ok 10.45 us after enable | | slowbias, evening .ci/run |
+| trim_lsb | 1.1 to 1.9 mV, 20 samples, mean step over codes 12 to 20 | 1.35 to 1.45 mV | 0.93 to 0.98 mV (pending) | 1.59 to 1.69 mV | offset, evening .ci/run |
+| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 2.17 mV | 1.05 to 1.38 mV | 1.38 to 2.55 mV | offset, evening .ci/run |
+| trim_threshold | 11 to 19 mV, 20 samples | 15.3 to 15.6 mV | 10.3 to 10.9 mV (pending) | 17.7 to 18.5 mV | offset, evening .ci/run |
+| residual_corners | at most 2 mV, 20 samples | 1.02 mV | 0.89 mV (19 samples, see residual_offset) | 1.02 mV | offset, evening .ci/run |
 | bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all | 1.00 VDD in all | 1.00 VDD in all | bias_ok, .ci/run |
 | vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V | 0.6009 to 0.6020 V | 0.5994 to 0.6003 V | bias_ok, .ci/run |
 | supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V (pending) | 0.903 to 1.021 V | 0.888 to 1.026 V (pending) | supply_trip, .ci/run |
@@ -159,39 +160,40 @@ and the bias rows take 20 or 100 samples with mismatch.
 | vg_line_lead | at least 1.0 ns | 2.84 ns | 3.84 ns | 2.13 ns | phases, .ci/run |
 | vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.08 ns | 0.54 and 4.04 ns | 0.22 and 2.62 ns | phases, .ci/run |
 | vg_line_errors | 0 | 0 | 0 | 0 | phases, .ci/run |
-| tone_ and quiet_ line rows | as the phases rows | no figure, runs stopped (pending) | tone: gap 24.96 ns, lead 4.02 ns, 0.38 and 4.05 ns, 0 errors; quiet stopped (view, pending) | gap 13.06 ns, lead 2.20 ns, 0.18 and 2.61 ns, 0 errors (view) | tone and quiet, .ci/run |
-| view_spacing | at most 0.1 ns | 0.024 ns | 0.070 ns | 0.023 ns | views, .ci/run |
-| view_pairs, view_sequence, view_line_edges | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | views, .ci/run |
-| enable_margin | at least 100 ns | 249.9 ns | 249.8 ns | 249.9 ns | capture, .ci/run |
+| tone_ and quiet_ line rows | as the phases rows | quiet: gap 19.09 ns, lead 2.93 ns, 0.24 and 3.09 ns, 0 errors; tone stopped (pending) | tone: gap 24.95 ns, lead 4.01 ns, 0.38 and 4.05 ns, 0 errors; quiet stopped (view, pending) | quiet: gap 13.06 ns, lead 2.20 ns, 0.18 and 2.61 ns, 0 errors; tone stopped (view, pending) | tone and quiet, evening .ci/run |
+| view_spacing | at most 0.1 ns | 0.024 ns | 0.069 ns | 0.023 ns | views, evening .ci/run |
+| view_pairs, view_sequence, view_line_edges | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | views, evening .ci/run |
+| enable_margin | at least 100 ns | 249.9 ns | 249.8 ns | 249.9 ns | capture, evening .ci/run |
 | tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate, .ci/run |
 | opamp_gain | at least 60 dB | 66.97 dB | 67.75 dB | 65.14 dB | stability, .ci/run |
-| virtual_ground | at most 20 mV | 13.74 mV | 21.10 mV (pending) | 14.00 mV | integrators, .ci/run (bench stopped by its limit, pending) |
-| settling | at most 0.1% | 0.000% | 0.007% | 0.001% | integrators, .ci/run (bench stopped by its limit, pending) |
-| loop_decay | 59.4 to 72.6 us | no figure (pending); 65.46 us (sign-off run) | no figure (pending); 62.27 us (sign-off run) | no figure (pending) | integrators, .ci/run (bench stopped by its limit) |
-| bank_return_int2 | 0.999 to 1.001 | 0.99975 | 0.99844 (pending) | 0.99973 | bankreturn, .ci/run |
-| bank_return_int3 | 0.94026 to 0.94214 | 0.94100 | 0.94019 (pending) | 0.94110 | bankreturn, .ci/run |
+| virtual_ground | at most 20 mV | 13.74 mV | 21.10 mV (pending) | 14.00 mV | integrators, evening .ci/run |
+| settling | at most 0.1% | 0.000% | 0.007% | 0.001% | integrators, evening .ci/run |
+| loop_decay | 59.4 to 72.6 us | 65.46 us | 62.27 us | 65.40 us | integrators, evening .ci/run |
+| bank_return_int2 | 0.999 to 1.001 | 0.99975 | 0.99844 (pending) | 0.99973 | bankreturn, evening .ci/run |
+| bank_return_int3 | 0.94026 to 0.94214 | 0.94103 | 0.94033 | 0.94120 | bankreturn, evening .ci/run |
 
 "stopped" means that the bench's transient stopped with a time step too
 small and printed no figure, as in one capture run at 2.032 us in the
-sign-off run (design failures 24 and 37). In the .ci/run the integrators
-bench ran its bank runs at every corner, the bank-return bench ran at
-every corner, and the integrators bench's loop runs were stopped by the
-bench's 30-minute limit with eight jobs side by side, so that bench gave
-no loop_decay figure. Delay cells without the tied nor4's floating stack
+sign-off run (design failures 24 and 37). In the evening .ci/run the
+integrators and bank-return benches ran to their ends at every corner;
+in the morning's .ci/run, on a machine about 1.7 times slower, the
+integrators bench's loop runs had been stopped by its 30-minute limit.
+Delay cells without the tied nor4's floating stack
 nodes let the earlier stops finish in a trial, but that netlist's phases
 bench failed its operating point at slow_cold, so it is not this netlist
 yet (design failure 37).
 
 The quiet run puts two periods of the 100 mVpp tone on the inputs while
 cal is high and fails if V3 holds more than 5 mV at READY or if all five
-search bits end equal. In the .ci/run V3 held 0.01 mV at READY and the
-search ended at code 15 at fast_hot, where that run ended; the typ and
-slow_cold quiet runs printed no figure. The banks were pre-charged to
-32.3 mV at fast_hot before enable, and the power-down holds cleared it
-before EN rose.
+search bits end equal. In the evening .ci/run V3 held 0.00 mV at READY
+and the search ended at code 16 at typ and fast_hot, where those runs
+ended; the slow_cold quiet run stopped. The banks were pre-charged to
+35.9 and 32.4 mV at typ and fast_hot before enable, and the power-down
+holds cleared it before EN rose.
 
 The offset before trim spans -3.1 to +2.3 mV at typ, -2.6 to +2.3 mV at
-slow_cold and -3.0 to +2.9 mV at fast_hot over the samples above (signoff sim). trim_lsb
+slow_cold and -3.0 to +2.9 mV at fast_hot over the samples above (evening
+.ci/run). trim_lsb
 is the mean step from code 12 to 20. Single steps are not equal and reach
 about 2 mV at typ, since the bit weights are not binary (design failure
 30), and trim_step holds the larger step next to the final
@@ -248,10 +250,10 @@ the boundary where that edge still captures it, on the phase generator's
 transistors alone. The long runs enable 250 ns after a CLK falling edge,
 in the middle of CLK low.
 
-In the .ci/run the views bench gave a worst paired-edge difference of
-0.024 ns at typ, 0.070 ns at slow_cold and 0.023 ns at fast_hot, no
-missing pair, the same line sequence from the first clock and 8.0, 8.9
-and 8.0 distinct switching instants per clock in both views. The capture
+In the evening .ci/run the views bench gave a worst paired-edge
+difference of 0.024 ns at typ, 0.069 ns at slow_cold and 0.023 ns at
+fast_hot, no missing pair, the same line sequence from the first clock
+and 8.0, 8.9 and 8.0 distinct switching instants per clock in both views. The capture
 bench found that a CLK edge captures EN only when EN crosses mid-supply
 at least 0.113 ns before it at typ and 0.168 ns before it at slow_cold,
 where its bisection had stopped in the sign-off run, and 0.076 ns before
@@ -292,7 +294,7 @@ pending list in `signoff/pending`.
 ## 4. Run times
 
 The whole-macro transient runs 263.25 us, from power-down through enable
-at 2.75 us to 260.5 us after enable. At typ its deck holds about 875 PSP
+at 2.75 us to 260.5 us after enable. At typ its deck holds about 900 PSP
 transistors, 409 of them in the phase generator, which sets most of the
 cost (design review LR-14). Its flip-flops switch right only with the
 time step held to 1 ns for 50 ns after each clock edge, which a guard
@@ -301,46 +303,37 @@ flip-flop, so its runs have no guard. At slow_cold and fast_hot the phase
 generator is the timed view, which keeps its 20 line drivers at
 transistor level. The figures below are CPU seconds per simulated
 microsecond of the transient itself (cpu_s_per_us, which the macro_cpu
-row judges), from the .ci/run of section 2, on the netlist with the
-comparator's second tail, with eight jobs side by side on this 8-core
-machine.
+row judges), from the evening .ci/run of section 2, with eight jobs side
+by side on this 8-core machine.
 
 | Corner | Phase generator | tone | quiet | view build | Run |
 |---|---|---|---|---|---|
-| typ | transistors | 34.03 to its stop at 63.033 us | about 31, stopped by the 150-minute limit | none | .ci/run |
-| slow_cold | timed view | 14.35 | 15.79 to its stop at 152.048 us | 459 and 483 CPU s | .ci/run |
-| fast_hot | timed view | 14.73 | 13.65 | 433 and 445 CPU s | .ci/run |
+| typ | transistors | 18.62 to its stop at 149.031 us | 19.49 | none | evening .ci/run |
+| slow_cold | timed view | 7.12 | 6.62 to its stop at 66.050 us | 223 and 234 CPU s | evening .ci/run |
+| fast_hot | timed view | 6.00 to its stop at 69.023 us | 6.45 | 215 and 217 CPU s | evening .ci/run |
 
 The view is built in each run from a transistor run of the same deck to
 ten clocks after enable (12.75 us). The plan's budget is 10 CPU minutes
 a run, 2.3 CPU s per us, so macro_cpu stays pending. At typ the phase
 generator's transistors set the cost (design review LR-14). On the view,
-a profiled 20 us slice at fast_hot of this netlist, outside the
-project, spent 85% of its time loading the
-matrix, most of it in the PSP model's evaluation, with 448 accepted and
-129 rejected time points per us, most of them within a few ns of the
-line edges.
+a profiled 20 us slice at fast_hot, outside the project, spent 85% of its
+time loading the matrix, most of it in the PSP model's evaluation, with
+448 accepted and 129 rejected time points per us, most of them within a
+few ns of the line edges.
 
-In this .ci/run the typ tone and quiet runs and the four view runs
-started first, with the offset samples; the 30 mVpp tone runs started
-about 95 minutes in, once slots were free. The typ quiet run needed
-about 8,100 CPU s and was stopped by the bench's 150-minute limit, and
-the integrators bench's loop runs by its 30-minute limit. Its sign-off
-run's spec check took 13,571 s, and the whole .ci/run about 3 h 48 min,
-ending SIGNOFF FAIL. The rows of the runs that stopped or gave no figure
-were put on the pending list after it.
-On 2026-12-24 this machine ran the same decks about 1.7 times faster per
-CPU second, and a `.ci/run` of the netlist before the power-down change
-took 75.6 minutes (design failure 39). On the machine of 2026-12-25
-evening a 12.75 us slice of the typ tone deck of this netlist took
-21.5 CPU s per us alone (a run outside the project), so one typ run of
-263 us takes about 95 minutes before any sharing. The sign-off run starts
-its runs in the order of the locked rows, so the 30 mVpp runs wait for
-the 60 offset samples (about 200 CPU s each with eight jobs side by side)
-and the three idle runs, and the typ 30 mVpp run cannot end within CI's
-120 minutes on such a machine (design failure 42). KLU as the linear solver and
-shorter breakpoint windows were tried for run time and not taken (design
-failure 39).
+The sign-off run starts its runs in the order of the locked rows, so the
+three 30 mVpp tone runs wait for the 60 offset samples and the three idle
+runs. In the evening .ci/run the typ tone and quiet runs and the four
+view runs started first, and the 30 mVpp runs 43 minutes in, once the
+offset samples had run (about 200 CPU s each). That typ 30 mVpp run
+was still running 2 h 10 min after the .ci/run started, past CI's 120
+minutes, with every other run ended. In the morning's
+.ci/run of the netlist with the second tail, on a machine that ran the
+same decks about 1.7 times slower per CPU second, the 30 mVpp runs
+started about 95 minutes in and the whole run took about 3 h 48 min
+(design failure 39). KLU as the linear solver and shorter breakpoint
+windows were tried for run time and not taken (design failures 39 and
+42).
 
 ## 5. Crossings
 
