@@ -900,8 +900,9 @@ started 43 minutes into the run, and the typ whole-macro runs cost 18.62
 (tone, to its stop) and 19.49 (quiet) CPU s per us, so the typ 30 mVpp
 run alone needs about 85 minutes. It was still running 2 h 10 min after
 the .ci/run started, with every other run ended, so that .ci/run passed
-CI's 120 minutes. The 30 mVpp runs would need to start about 25 minutes
-earlier, which needs the offset samples at about half their cost.
+CI's 120 minutes. With about 85 minutes of its own, the typ 30 mVpp run
+fits only if it starts within about half an hour, which needs the offset
+samples at a fraction of their cost or a cheaper typ run.
 
 Three cuts were measured on a 12.75 us slice of the typ tone deck of the
 netlist before item 41, outside the project, and not taken: breakpoints
