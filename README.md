@@ -120,7 +120,7 @@ PASS is signed off.
 | powerdown_current | at most 200 nA at 27 C, each corner's process and supply | 37.5 nA | 16.0 nA | 181.9 nA | idle, signoff sim |
 | logic_bench, logic_reset | 0 | not built (pending) | | | |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | | | |
-| detect_30mv (stretch) | at least 1 trip per tone period | still running past CI's 120 minutes | stopped at 22.047 us (view) | 1 trip (view) | tone at 30 mVpp, evening .ci/run |
+| detect_30mv (stretch) | at least 1 trip per tone period | 2 trips, run ended past CI's 120 minutes | stopped at 22.047 us (view) | 1 trip (view) | tone at 30 mVpp, evening .ci/run |
 | duty_current (stretch) | at most 5 uA, typ | no figure, run stopped; 1.43 uA (sign-off run) | | | tone, evening .ci/run |
 
 "(view)" marks a figure of a run on the timed view of the phase generator;
@@ -326,8 +326,11 @@ three 30 mVpp tone runs wait for the 60 offset samples and the three idle
 runs. In the evening .ci/run the typ tone and quiet runs and the four
 view runs started first, and the 30 mVpp runs 43 minutes in, once the
 offset samples had run (about 200 CPU s each). That typ 30 mVpp run
-was still running 2 h 10 min after the .ci/run started, past CI's 120
-minutes, with every other run ended. In the morning's
+cost 20.70 CPU s per us and ended about 2 h 20 min after the .ci/run
+started, past CI's 120 minutes; the sign-off run's spec check took
+8,034 s. Its verdict was SIGNOFF FAIL, because the offset bench's
+slow_cold sample 10 stopped (design failure 41, mended since); every
+other row it missed is on the pending list. In the morning's
 .ci/run of the netlist with the second tail, on a machine that ran the
 same decks about 1.7 times slower per CPU second, the 30 mVpp runs
 started about 95 minutes in and the whole run took about 3 h 48 min
