@@ -900,7 +900,8 @@ started 43 minutes into the run, and the typ whole-macro runs cost 18.62
 (tone, to its stop) and 19.49 (quiet) CPU s per us, so the typ 30 mVpp
 run alone needs about 85 minutes. It cost 20.70 CPU s per us and ended
 about 2 h 20 min after the .ci/run started (spec check 8,034 s), the
-last run by some 25 minutes, so that .ci/run passed CI's 120 minutes. With about 85 minutes of its own, the typ 30 mVpp run
+ending at least 40 minutes after every other run, so that .ci/run passed
+CI's 120 minutes. With about 85 minutes of its own, the typ 30 mVpp run
 fits only if it starts within about half an hour, which needs the offset
 samples at a fraction of their cost or a cheaper typ run.
 
