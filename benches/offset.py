@@ -77,31 +77,7 @@ cdet   det   0 10f
 * Each level is altered between trials, so it reaches its cell through
 * 10 kOhm and 2 fF as an edge. A level stepped straight onto a cell's
 * gate stopped one slow_cold sample with a time step too small.
-vsel  selv  0 dc 0
-vbcal bcalv 0 dc 0
-vbthr bthrv 0 dc 0
-vbt0  bt0v  0 dc 0
-vbt1  bt1v  0 dc 0
-vbt2  bt2v  0 dc 0
-vbt3  bt3v  0 dc 0
-vbt4  bt4v  0 dc 0
-rsel  selv  selr 10k
-rbcal bcalv bcal 10k
-rbthr bthrv bthr 10k
-rbt0  bt0v  bt0  10k
-rbt1  bt1v  bt1  10k
-rbt2  bt2v  bt2  10k
-rbt3  bt3v  bt3  10k
-rbt4  bt4v  bt4  10k
-csel  selr  0 2f
-cbcal bcal  0 2f
-cbthr bthr  0 2f
-cbt0  bt0   0 2f
-cbt1  bt1   0 2f
-cbt2  bt2   0 2f
-cbt3  bt3   0 2f
-cbt4  bt4   0 2f
-xbsel sel selr vdd 0 sg13g2_buf_1
+{levels}xbsel sel selr vdd 0 sg13g2_buf_1
 xmcal cal cal_s bcal sel vdd 0 sg13g2_mux2_1
 xmthr thr thr_s bthr sel vdd 0 sg13g2_mux2_1
 xmt0  t0  t0_s  bt0  sel vdd 0 sg13g2_mux2_1
@@ -115,6 +91,18 @@ xdut inp inn vocm ck cal thr t0 t1 t2 t3 t4 vdd out vdd 0 comparator
 
 .end
 """
+
+
+# bench level sources and the nodes that they drive, through 10 kOhm and 2 fF
+LEVELS = [("vsel", "selr"), ("vbcal", "bcal"), ("vbthr", "bthr")] + \
+         [(f"vbt{bit}", f"bt{bit}") for bit in range(5)]
+
+
+def level_lines():
+    sources = [f"{name:<5} {name[1:] + 'v':<5} 0 dc 0" for name, _ in LEVELS]
+    resistors = [f"r{name[1:]:<4} {name[1:] + 'v':<5} {node:<4} 10k" for name, node in LEVELS]
+    capacitors = [f"c{name[1:]:<4} {node:<5} 0 2f" for name, node in LEVELS]
+    return "\n".join(sources + resistors + capacitors) + "\n"
 
 
 # ---------------------------------------------------------------- ngspice session
@@ -239,6 +227,7 @@ def main():
     deck.write_text(DECK.format(header=header, netlist=netlist,
                                 search=workdir / "search_cosim.spice",
                                 wrapper=ROOT / "spice" / "search.spice",
+                                levels=level_lines(),
                                 common=COMMON_V))
 
     session = Session(deck, workdir)
