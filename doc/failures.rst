@@ -881,6 +881,12 @@ muxes' gates. Fix: each bench level reaches its cell through 10 kOhm and
 header and netlist outside sign-off, then ran to its end (code 17,
 residual 0.02 mV).
 
+With the level edges the .ci/run of the head then stopped typ sample 10
+(which had run to its end before) at 16.55 us, on the trial strobe, in
+the comparator's decision (items 27 and 40); residual_offset,
+residual_corners and trim_step stand in the pending list for it. The
+slow regeneration of item 40 is the cause left to mend.
+
 The trip points carry the memory of the comparator's recent decisions
 of item 30: a bisection's later trials follow the decision before them,
 so the measured trip lies next to a point tried early, and the residuals
