@@ -112,7 +112,7 @@ PASS is signed off.
 | quiet | 0 trips | 0 | stopped at 66.050 us (view, pending) | 0 (view) | quiet, evening .ci/run |
 | calibration_time | at most 25 us | no figure, run stopped (pending) | 11.75 us (view) | no figure, run stopped (pending); 11.75 us in the quiet run (view) | tone, evening .ci/run |
 | bias_startup | at most 10 us | 0.073 us | 0.123 us | 0.086 us | startup, .ci/run |
-| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV | 0.89 mV (19 samples); 0.02 mV in sample 10 rerun | 1.02 mV | offset, evening .ci/run |
+| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV; one sample stops in a later .ci/run (pending) | 0.89 mV (19 samples); 0.02 mV in sample 10 rerun | 1.02 mV | offset, evening .ci/run |
 | phase_margin | at least 55 deg | 79.0 deg | 73.4 deg | 78.1 deg | stability, .ci/run |
 | stopband | at least 40 dB (model) | not built (pending) | not built | not built | |
 | gain_agreement | at most 1 dB (model against transistors) | not built (pending) | not built | not built | |
@@ -150,9 +150,9 @@ and the bias rows take 20 or 100 samples with mismatch.
 | macro_cpu | at most 2.3 CPU s per us | 18.62 to the stop (pending) | 7.12 (view, pending) | 6.00 to the stop (view, pending) | tone, evening .ci/run |
 | slow_bias_ready | at most 25 us, slow_cold | | 21.75 us, bias_ok 10.45 us after enable | | slowbias, evening .ci/run |
 | trim_lsb | 1.1 to 1.9 mV, 20 samples, mean step over codes 12 to 20 | 1.35 to 1.45 mV | 0.93 to 0.98 mV (pending) | 1.59 to 1.69 mV | offset, evening .ci/run |
-| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 2.17 mV | 1.05 to 1.38 mV | 1.38 to 2.55 mV | offset, evening .ci/run |
+| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 2.17 mV; see residual_offset (pending) | 1.05 to 1.38 mV | 1.38 to 2.55 mV | offset, evening .ci/run |
 | trim_threshold | 11 to 19 mV, 20 samples | 15.3 to 15.6 mV | 10.3 to 10.9 mV (pending) | 17.7 to 18.5 mV | offset, evening .ci/run |
-| residual_corners | at most 2 mV, 20 samples | 1.02 mV | 0.89 mV (19 samples, see residual_offset) | 1.02 mV | offset, evening .ci/run |
+| residual_corners | at most 2 mV, 20 samples | 1.02 mV; see residual_offset (pending) | 0.89 mV (19 samples, see residual_offset) | 1.02 mV | offset, evening .ci/run |
 | bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all | 1.00 VDD in all | 1.00 VDD in all | bias_ok, .ci/run |
 | vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V | 0.6009 to 0.6020 V | 0.5994 to 0.6003 V | bias_ok, .ci/run |
 | supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V (pending) | 0.903 to 1.021 V | 0.888 to 1.026 V (pending) | supply_trip, .ci/run |
