@@ -6,7 +6,7 @@ SHELL      := /bin/bash
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG     := signoff/naktone.toml
-BENCHES    := tone quiet startup stability offset idle integrators bankreturn phases views capture tgate \
+BENCHES    := tone quiet startup stability offset trim idle integrators bankreturn phases views capture tgate \
               bias_ok supply_trip
 CORNERS    := typ slow_cold fast_hot
 JOBS       ?= $(shell nproc)
@@ -69,7 +69,7 @@ run-%:
 # out: fast and hot at 1.08 V, slow and hot at 1.08 V (with wcs, typical
 # and bcs passives), and passives against transistors from the crossings
 # configuration. Not part of CI.
-CROSS_BENCHES := startup bias_ok supply_trip stability tgate phases offset
+CROSS_BENCHES := startup bias_ok supply_trip stability tgate phases offset trim
 CROSS_CONFIG  := crossings/naktone_crossings.toml
 CROSSINGS     := fast_hot+vdd~1.08 slow_cold+temp~85 slow_hot+kit slow_hot_bcs+kit \
                  slow_cold_bcs+kit fast_hot_wcs+kit
@@ -84,7 +84,7 @@ crossings: all
 # cross-CORNER+PARAMETER~VALUE+BENCH, or kit in place of a parameter. The
 # benches whose rows are all mismatch rows take a few samples, and the
 # supply detector the 20 of its own row.
-CROSS_SAMPLED := bias_ok offset
+CROSS_SAMPLED := bias_ok offset trim
 CROSS_SAMPLES := 5
 
 cross-%:

@@ -2,6 +2,9 @@
 # ============================================================================
 # offset.py  comparator trim search and offset figures
 # ============================================================================
+#   python3 benches/offset.py residual   the search, then the trip point at its code
+#   python3 benches/offset.py trim       the same, the codes either side of it,
+#                                        codes 12 and 20, and the threshold
 
 import math
 import os
@@ -16,21 +19,21 @@ import trim  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # ---------------------------------------------------------------- settings
-SEARCH_END_US  = 12.9     # ready is expected on the falling edge at 11.98 us,
-                          # the trial clock starts at 13.05 us
-TRIAL_US       = 0.25     # trial clock period
-READ_US        = 0.15     # read point in the trial period, before the falling edge
+SEARCH_END_US  = 12.9     # ready is expected on the falling edge at 11.98 us
+TRIAL_US       = 1.0      # trials on the search's own 1 MHz clock
+READ_US        = 0.6      # read point in the clock period, 100 ns after the strobe rises
 TOLERANCE_MV   = 0.05
 LIMIT_MV       = 60.0
 LSB_GUESS_MV   = 1.4
-HALF_WIDTH_MV  = 1.5
+STEP_MV        = 1.0      # first step away from a guess, doubled until the decision flips
+THRESHOLD_STEP_MV = 2.0
 COMMON_V       = 0.6      # VOCM, the input common mode at every supply
 LOW_CODE       = 12
 HIGH_CODE      = 20
 MAX_CODE       = 31
 
-DECK = """\
-* offset bench: trim search, then trip points by bisection
+HEAD = """\
+* offset bench, {mode}: trim search, then trip points by bisection
 .include {header}
 .include {netlist}
 .include {search}
@@ -54,14 +57,9 @@ rinn sinn inn 1k
 cinp inp 0 150f
 cinn inn 0 150f
 
-* clocks, enable and bias_ok
-* The trip-point trials run on a 4 MHz clock that starts after the search, to
-* save simulated time. Reset and decision each take well under 120 ns.
+* clock, enable and bias_ok
 vck   ckr  0 pulse(0 {{vdd}} 0.5u 0.2n 0.2n 0.48u 1u)
-vckf  ckfr 0 pulse(0 {{vdd}} 13.05u 0.2n 0.2n 0.12u 0.25u)
 xbck  cks  ckr  vdd 0 sg13g2_buf_1
-xbckf ckf  ckfr vdd 0 sg13g2_buf_1
-xmck  ck   cks  ckf sel vdd 0 sg13g2_mux2_1
 ven  enr 0 pwl(0 0 0.3u 0 0.302u {{vdd}})
 xben en enr vdd 0 sg13g2_buf_1
 
@@ -78,6 +76,19 @@ cdet   det   0 10f
 * 10 kOhm and 2 fF as an edge. A level stepped straight onto a cell's
 * gate stopped one slow_cold sample with a time step too small.
 {levels}xbsel sel selr vdd 0 sg13g2_buf_1
+"""
+
+# The residual is taken at the search's own code, which its outputs hold
+# after READY. Only the threshold, which the search turns on at READY, is
+# held off by the bench.
+RESIDUAL = """\
+xmthr thr thr_s bthr sel vdd 0 sg13g2_mux2_1
+xdut inp inn vocm cks cal_s thr t0_s t1_s t2_s t3_s t4_s vdd out vdd 0 comparator
+.end
+"""
+
+# The trim's trials hold any code.
+TRIM = """\
 xmcal cal cal_s bcal sel vdd 0 sg13g2_mux2_1
 xmthr thr thr_s bthr sel vdd 0 sg13g2_mux2_1
 xmt0  t0  t0_s  bt0  sel vdd 0 sg13g2_mux2_1
@@ -85,24 +96,30 @@ xmt1  t1  t1_s  bt1  sel vdd 0 sg13g2_mux2_1
 xmt2  t2  t2_s  bt2  sel vdd 0 sg13g2_mux2_1
 xmt3  t3  t3_s  bt3  sel vdd 0 sg13g2_mux2_1
 xmt4  t4  t4_s  bt4  sel vdd 0 sg13g2_mux2_1
-
-* device under test
-xdut inp inn vocm ck cal thr t0 t1 t2 t3 t4 vdd out vdd 0 comparator
-
+xdut inp inn vocm cks cal thr t0 t1 t2 t3 t4 vdd out vdd 0 comparator
 .end
 """
 
 
-# bench level sources and the nodes that they drive, through 10 kOhm and 2 fF
-LEVELS = [("vsel", "selr"), ("vbcal", "bcal"), ("vbthr", "bthr")] + \
-         [(f"vbt{bit}", f"bt{bit}") for bit in range(5)]
+# bench level sources of each mode and the nodes that they drive
+LEVELS = {"residual": [("vsel", "selr"), ("vbthr", "bthr")],
+          "trim": [("vsel", "selr"), ("vbcal", "bcal"), ("vbthr", "bthr")] +
+                  [(f"vbt{bit}", f"bt{bit}") for bit in range(5)]}
 
 
-def level_lines():
-    sources = [f"{name:<5} {name[1:] + 'v':<5} 0 dc 0" for name, _ in LEVELS]
-    resistors = [f"r{name[1:]:<4} {name[1:] + 'v':<5} {node:<4} 10k" for name, node in LEVELS]
-    capacitors = [f"c{name[1:]:<4} {node:<5} 0 2f" for name, node in LEVELS]
+def level_lines(mode):
+    """Level sources, each through 10 kOhm and 2 fF to the node it drives."""
+    levels = LEVELS[mode]
+    sources = [f"{name:<5} {name[1:] + 'v':<5} 0 dc 0" for name, _ in levels]
+    resistors = [f"r{name[1:]:<4} {name[1:] + 'v':<5} {node:<4} 10k" for name, node in levels]
+    capacitors = [f"c{name[1:]:<4} {node:<5} 0 2f" for name, node in levels]
     return "\n".join(sources + resistors + capacitors) + "\n"
+
+
+def deck_text(mode, header, netlist, search, wrapper):
+    head = HEAD.format(mode=mode, header=header, netlist=netlist, search=search,
+                       wrapper=wrapper, levels=level_lines(mode), common=COMMON_V)
+    return head + {"residual": RESIDUAL, "trim": TRIM}[mode]
 
 
 # ---------------------------------------------------------------- ngspice session
@@ -146,10 +163,11 @@ class Session:
 
 # ---------------------------------------------------------------- bench
 class Bench:
-    def __init__(self, session, vdd, trace):
+    def __init__(self, session, vdd, trace, mode):
         self.session = session
         self.trace = trace
         self.vdd = vdd
+        self.mode = mode
         self.now_us = 0.0
 
     def advance_to(self, stop_us, first=False):
@@ -180,10 +198,12 @@ class Bench:
         self.session.run([f"alter {name} dc={volts:.9g}"])
 
     def hold(self, code, threshold):
-        self.set_source("vbcal", 0.0)
+        """Levels for a trial; in residual mode the search's outputs hold the code."""
         self.set_source("vbthr", self.vdd if threshold else 0.0)
-        for bit in range(5):
-            self.set_source(f"vbt{bit}", self.vdd if (code >> bit) & 1 else 0.0)
+        if self.mode == "trim":
+            self.set_source("vbcal", 0.0)
+            for bit in range(5):
+                self.set_source(f"vbt{bit}", self.vdd if (code >> bit) & 1 else 0.0)
         self.set_source("vsel", self.vdd)
 
     def decide(self, offset_mv):
@@ -196,10 +216,10 @@ class Bench:
         self.trace.write(f"{self.now_us:8.2f} {offset_mv:+10.4f} {int(tripped)}\n")
         return tripped
 
-    def trip(self, code, threshold, guess_mv, half_width_mv=HALF_WIDTH_MV):
+    def trip(self, code, threshold, guess_mv, step_mv=STEP_MV):
         self.trace.write(f"# code {code} threshold {int(threshold)}\n")
         self.hold(code, threshold)
-        return trim.find_trip(self.decide, guess_mv, half_width_mv, TOLERANCE_MV, LIMIT_MV)
+        return trim.find_trip(self.decide, guess_mv, step_mv, TOLERANCE_MV, LIMIT_MV)
 
 
 def search_code(bench):
@@ -213,7 +233,36 @@ def search_code(bench):
     return trim.decode_code(bits, vdd)
 
 
-def main():
+def trim_figures(bench, code):
+    """Trip points next to the final code and over codes 12 to 20, and the threshold."""
+    # trip points in mV of v(inp) - v(inn), out=1 above the trip point,
+    # each code measured once
+    trips = {}
+
+    def trip_at(trial_code, guess):
+        if trial_code not in trips:
+            trips[trial_code] = bench.trip(trial_code, False, guess)
+        return trips[trial_code]
+
+    residual = trip_at(code, 0.0)
+    for neighbour in (code - 1, code + 1):
+        if 0 <= neighbour <= MAX_CODE:
+            trip_at(neighbour, residual + (neighbour - code) * LSB_GUESS_MV)
+    at_low = trip_at(LOW_CODE, residual + (LOW_CODE - code) * LSB_GUESS_MV)
+    at_high = trip_at(HIGH_CODE, at_low + (HIGH_CODE - LOW_CODE) * LSB_GUESS_MV)
+    with_threshold = bench.trip(code, True, residual + 10 * LSB_GUESS_MV, THRESHOLD_STEP_MV)
+
+    lsb = trim.lsb_step(at_low, at_high, LOW_CODE, HIGH_CODE)
+    # The trim is balanced half way between codes 15 and 16, which the
+    # straight line through codes 12 and 20 gives as the untrimmed offset.
+    return [("residual_mv", trim.residual_magnitude(residual)),
+            ("raw_offset_mv", 0.5 * (at_low + at_high) - 0.5 * lsb),
+            ("lsb_mv", lsb),
+            ("step_max_mv", trim.largest_step(trips, code)),
+            ("threshold_mv", trim.threshold_step(with_threshold, residual))]
+
+
+def main(mode):
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"])
     netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
     workdir = pathlib.Path(os.environ["SIGNOFF_DIR"])
@@ -224,56 +273,35 @@ def main():
     wrapper = (ROOT / "spice" / "search_cosim.spice").read_text().replace("$ROOT", str(ROOT))
     (workdir / "search_cosim.spice").write_text(wrapper)
     deck = workdir / "offset.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist,
-                                search=workdir / "search_cosim.spice",
-                                wrapper=ROOT / "spice" / "search.spice",
-                                levels=level_lines(),
-                                common=COMMON_V))
+    deck.write_text(deck_text(mode, header, netlist, workdir / "search_cosim.spice",
+                              ROOT / "spice" / "search.spice"))
 
     session = Session(deck, workdir)
     try:
         session.run(["set num_threads=1"])
         with open(workdir / "trials.txt", "w") as trace:
-            bench = Bench(session, vdd, trace)
-
+            bench = Bench(session, vdd, trace, mode)
             code = search_code(bench)
-
-            # trip points in mV of v(inp) - v(inn), out=1 above the trip point,
-            # each code measured once
-            trips = {}
-
-            def trip_at(trial_code, guess, half_width=HALF_WIDTH_MV):
-                if trial_code not in trips:
-                    trips[trial_code] = bench.trip(trial_code, False, guess, half_width)
-                return trips[trial_code]
-
-            residual = trip_at(code, 0.0, 1.0)
-            for neighbour in (code - 1, code + 1):
-                if 0 <= neighbour <= MAX_CODE:
-                    trip_at(neighbour, residual + (neighbour - code) * LSB_GUESS_MV)
-            at_16 = trip_at(16, residual + (16 - code) * LSB_GUESS_MV)
-            at_low = trip_at(LOW_CODE, at_16 + (LOW_CODE - 16) * LSB_GUESS_MV)
-            at_high = trip_at(HIGH_CODE, at_16 + (HIGH_CODE - 16) * LSB_GUESS_MV)
-            with_threshold = bench.trip(code, True, residual + 10 * LSB_GUESS_MV, 3.0)
+            if mode == "residual":
+                figures = [("residual_mv", trim.residual_magnitude(bench.trip(code, False, 0.0)))]
+            else:
+                figures = trim_figures(bench, code)
     finally:
         session.close()
 
-    lsb = trim.lsb_step(at_low, at_high, LOW_CODE, HIGH_CODE)
-    # Code 16 carries one bit-0 capacitor of imbalance (half an LSB), which is
-    # subtracted so that the raw figure is the untrimmed offset.
-    raw = at_16 - 0.5 * lsb
-
     print(f"code = {code}")
-    print(f"residual_mv = {trim.residual_magnitude(residual):.4f}")
-    print(f"raw_offset_mv = {raw:.4f}")
-    print(f"lsb_mv = {lsb:.4f}")
-    print(f"step_max_mv = {trim.largest_step(trips, code):.4f}")
-    print(f"threshold_mv = {trim.threshold_step(with_threshold, residual):.4f}")
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
 
+
+MODES = ("residual", "trim")
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        print("usage: offset.py residual|trim", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except (trim.MeasureError, KeyError, OSError) as error:
         print(f"offset bench failed: {error}", file=sys.stderr)
         sys.exit(1)

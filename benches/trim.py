@@ -52,26 +52,22 @@ def bisect_trip(decide, low, high, tolerance):
     return _narrow(decide, low, high, tolerance)
 
 
-def find_trip(decide, guess, half_width, tolerance, limit):
-    """Bracket the trip point around a guess, widening up to +-limit, then bisect."""
-    if half_width <= 0 or limit <= 0:
-        raise MeasureError("half width and limit must be positive")
-    low, high = guess - half_width, guess + half_width
-    low_trips = decide(low)
-    high_trips = decide(high)
-    while low_trips or not high_trips:
-        if low_trips:
-            if low <= -limit:
-                raise MeasureError(f"no flip found above -{limit}")
-            high, high_trips = low, True
-            low = max(guess - 2 * (guess - low), -limit)
-            low_trips = decide(low)
-        else:
-            if high >= limit:
-                raise MeasureError(f"no flip found below +{limit}")
-            low, low_trips = high, False
-            high = min(guess + 2 * (high - guess), limit)
-            high_trips = decide(high)
+def find_trip(decide, guess, step, tolerance, limit):
+    """Trip point of decide(v) near a guess: decide at the guess, walk away
+    from it in doubling steps until the decision flips, then bisect."""
+    if step <= 0 or limit <= 0:
+        raise MeasureError("step and limit must be positive")
+    tripped = decide(guess)
+    inner, width = guess, step
+    while True:
+        outer = min(max(guess - width if tripped else guess + width, -limit), limit)
+        if decide(outer) != tripped:
+            break
+        if abs(outer) >= limit:
+            side = "above -" if tripped else "below +"
+            raise MeasureError(f"no flip found {side}{limit}")
+        inner, width = outer, 2 * width
+    low, high = (outer, inner) if tripped else (inner, outer)
     return _narrow(decide, low, high, tolerance)
 
 

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import pathlib
+import subprocess
 import sys
 
 import pytest
@@ -51,6 +52,40 @@ def test_search_counts_trials():
 
     trim.find_trip(decide, 0.0, 2.0, 0.05, 60.0)
     assert len(trials) <= 10
+
+
+def test_close_guess_takes_few_trials():
+    trials = []
+
+    def decide(offset_mv):
+        trials.append(offset_mv)
+        return offset_mv > 0.4
+
+    found = trim.find_trip(decide, 0.0, 1.0, 0.05, 60.0)
+    assert found == pytest.approx(0.4, abs=0.03)
+    # the guess, one step, then five halvings of 1 mV down to 0.05 mV
+    assert len(trials) == 7
+
+
+@pytest.mark.parametrize("trip_mv", [-2.7, -0.6, 1.9, 3.3])
+def test_walk_goes_the_way_of_the_first_decision(trip_mv):
+    trials = []
+
+    def decide(offset_mv):
+        trials.append(offset_mv)
+        return offset_mv > trip_mv
+
+    found = trim.find_trip(decide, 0.0, 1.0, 0.05, 60.0)
+    assert found == pytest.approx(trip_mv, abs=0.03)
+    # no trial on the far side of the guess
+    assert all(v <= 0 for v in trials) if trip_mv < 0 else all(v >= 0 for v in trials)
+
+
+def test_offset_bench_refuses_an_unknown_mode():
+    bench = pathlib.Path(__file__).resolve().parent.parent / "benches" / "offset.py"
+    result = subprocess.run([sys.executable, str(bench), "everything"], capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "residual|trim" in result.stderr
 
 
 # ---------------------------------------------------------------- figures
