@@ -35,8 +35,8 @@ cready ready 0 10f
 .control
 set num_threads=1
 save i(vsup) i(vinp) i(vinn)
-* The clock gate's latch holds EN low on every CLK edge. Steps held to
-* 0.5 ns gave the same current within 0.6% at the three corners, so the
+* The clock gate's latch holds EN low on every CLK edge. A step held to
+* 0.5 ns gives the same current within 0.6% at the three corners, so the
 * step is held only to the 10 ns of the print interval.
 tran 10n 12.5u
 meas tran ipd avg i(vsup) from=2.5u to=12.5u

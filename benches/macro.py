@@ -42,11 +42,6 @@ SLOW_STOP      = T_ENABLE + 27e-6
 SLOW_BIAS_MIN  = 9.5e-6
 
 MAX_STEP  = 20e-9
-# Guard breakpoints 2 ns apart in the 50 ns after each clock edge. Over
-# 60 us of the typ tone run, 1 ns apart gave every line, strobe, comp and
-# DET edge within 0.1 ns of these and the same V3 samples within 0.01 mV,
-# for 6% more CPU.
-GUARD_STEP = 2e-9
 
 # The ideal-op-amp run of the ladder puts the V3 samples on the peaks of a
 # tone of phase 45 degrees, so a phase of 0 puts them at +-45 degrees, the
@@ -184,7 +179,7 @@ def deck(kind, vdd, vin_pp, root, view=None, stop=None, saved=None, output="macr
     ]
     # The view holds no transistor flip-flop, so it needs no breakpoints.
     if not view:
-        lines.append(ngspice.clock_ticks(stop, step=GUARD_STEP))
+        lines.append(ngspice.clock_ticks(stop))
     lines += burst_lines(kind, vin_pp)
     if kind == "quiet":
         lines += ["", "* banks pre-charged before enable"] + precharge_lines()

@@ -81,9 +81,9 @@ The findings are listed in the table below.
      - One clock gate enabled by EN ahead of every flop.
      - The idle bench runs the gate-level logic as transistors with CLK
        running, at 27 C at each corner's process and supply. Result
-       (signoff sim idle): 37.5, 16.0 and 181.9 nA at typ, slow_cold and
-       fast_hot, with the search's supply switched off (design failures
-       38 and 41).
+       (idle, night .ci/run of 2026-12-26): 37.6, 15.9 and 183.0 nA at
+       typ, slow_cold and fast_hot, with the search's supply switched off
+       (design failures 38 and 41).
    * - DR-8
      - The CPU budget of the whole-macro runs did not close.
      - serious
@@ -212,11 +212,12 @@ are listed below.
      - serious
      - A trim by charge injection on sampled gate nodes, not in the macro
        (design failure 21).
-     - Offset bench at the 0.6 V common mode, 20 samples a corner (the
-       clean-clone .ci/run of 2026-12-25 evening), with the half step of
-       calibration and wider input switches (design failure 41): residual
-       within 1.02 mV at every corner; LSB 0.93 to 0.98 mV and threshold
-       10.3 to 10.9 mV at slow_cold, missed. Pending.
+     - Offset and trim benches at the 0.6 V common mode, 20 samples a
+       corner (the clean-clone .ci/run of the night of 2026-12-26), with
+       the half step of calibration and wider input switches (design
+       failure 41): residual within 1.02 mV at every corner; LSB 0.90 to
+       1.00 mV and threshold 10.0 to 10.9 mV at slow_cold, missed.
+       Pending.
    * - LR-5
      - VOCM is VDD/2, not 0.6 V.
      - serious

@@ -924,3 +924,90 @@ after each strobe edge and in a slow settling of the latch from 200 ns
 after it, which reltol 1e-5 follows. Not mended: the cost of the typ runs
 is the phase generator's (design review LR-14), and macro_cpu stays
 pending.
+
+43. CI run time: the residual rows apart from the trim's
+--------------------------------------------------------
+
+Item 42 left the typ 30 mVpp run starting 43 minutes into the sign-off
+run, behind the 60 offset samples and the three idle runs. The total CPU
+of the sign-off run was also close to what 8 cores give in 100 minutes,
+so both the samples ahead of that run and the cost of the runs had to
+fall.
+
+Fix, on the benches only:
+
+- The offset bench takes a mode. The locked residual rows read the bench
+  offset, which runs the search and then the trip point at the code that
+  the search's own outputs hold after READY, with only the threshold
+  held off through a mux. The own rows trim_lsb, trim_threshold and
+  trim_step read the bench trim, which runs the same search with muxes on
+  every control input and measures the codes either side of the final
+  one, codes 12 and 20 and the threshold. The trim bench's samples
+  therefore run after the 30 mVpp tone runs. Each bench takes its own
+  search, so the two can end a sample on codes a step apart.
+- The trials run on the search's own 1 MHz clock, so the comparator
+  resets for 500 ns before each decision as in the macro, in place of a
+  4 MHz trial clock with 130 ns of reset. The memory of item 41 follows
+  the reset time: typ sample 1 gave a residual of 0.77 mV with the old
+  bench, 0.23 mV with the 4 MHz clock and the new bracket, and 0.02 mV
+  with the 1 MHz clock (signoff sim offset).
+- A trip point is found from a guess by deciding at the guess and
+  walking away from it in doubling steps, one halving fewer than
+  deciding at both ends of a bracket. The raw offset is the straight
+  line through codes 12 and 20 at the balanced code 15.5, in place of a
+  trial at code 16.
+- The idle bench holds the step to its 10 ns print interval in place of
+  0.5 ns: 37.593, 15.942 and 183.045 nA at typ, slow_cold and fast_hot
+  (signoff sim idle) against 37.5, 16.0 and 181.9 nA, in 1.5 to 4 minutes
+  in place of 13 to 20.
+
+A residual sample then took 47 CPU s at typ, against 74 s with the
+4 MHz clock and 180 s for the whole bench before, and a trim sample
+about 180 s while it still measured code 16 (signoff sim, two samples
+each, with other runs on the machine).
+
+The whole-macro decks' guard breakpoints 2 ns apart in place of 1 ns
+were tried and taken out again. Over 60 us of the typ tone deck (outside
+the project) every line, strobe, comp and DET edge stayed within 0.1 ns,
+the code and the V3 samples (within 0.01 mV) were the same, for 21%
+fewer time points and 6% less CPU. But 2 ns apart puts a guard corner
+1 ns after each clock edge, on the corner where the CLK source's 1 ns
+ramp ends, which a corner must not do (the guard's own note in
+`benches/ngspice.py`): in the night .ci/run the typ 30 mVpp run stopped
+with a time step too small at 155.500 us, on a CLK falling edge, with
+guard and source corners both at 155.501 us.
+
+Tried on slices of this netlist's typ tone deck and not taken, each
+against the 1 ns, 50 ns guard over the same 20 or 60 us: guard windows
+of 30 ns (18% fewer points, but comp pulses of 2 to 6 ns during
+calibration that the 50 ns windows do not show), no guard (stopped with
+a time step too small at 7.014 us), 3 ns apart (stopped at 30.022 us),
+xtrtol=3 with 2 ns apart (27% less CPU over 20 us, stopped at
+33.022 us; with 30 ns windows the calibration ended a code away) and
+xtrtol=2 with 2 ns apart (stopped at 22.022 us); and xtrtol=3 on the
+slow_cold tone run on the view (stopped at 17.049 us). The stops with a
+guard fell 22 ns after a rising CLK edge at typ, 0.7 ns before p1e
+rises, and the one on the view 49 ns after it; their waveforms were not
+read. A comparator tail of
+2 um by 0.5 um in place of 0.5 um by 2 um let the offset bench run at
+reltol 1e-4 in eight typ samples without a stop, but raised the trim
+step to 2.43 to 2.53 mV and the threshold to 26 to 29 mV, and left the
+time points of the typ tone run (17,660 against 17,597 over 20 us) and
+of the slow_cold view run unchanged, so the comparator is not what the
+whole-macro runs cost.
+
+The clean-clone .ci/run of these benches with the guard still 2 ns apart
+(the night .ci/run of 2026-12-26) ended SIGNOFF OPEN after 8,933 s. Its
+60 residual samples ran to their ends by 22 minutes into the sign-off
+run (at most 1.02, 0.48 and 1.02 mV at typ, slow_cold and fast_hot), so
+the 30 mVpp runs started there, and its 60 trim samples ran to their
+ends (trim_step at most 1.63, 1.38 and 2.42 mV). The machine ran the
+same decks about 1.7 times slower per CPU second than the evening's (the
+fast_hot view runs: 10.77 and 10.27 CPU s per us against 6.00 and 6.45),
+so the typ whole-macro runs took about 130 minutes each. With the guard
+2 ns apart the typ tone and quiet runs ran to their ends (2 trips per
+period, 0 trips), the fast_hot tone run too (2 trips), and the slow_cold
+tone run on the view stopped at 13.051 us, where it had run to its end
+with the guard 1 ns apart in the evening .ci/run. Not mended: the typ
+runs' cost, which neither the offset samples' order nor the guard
+reaches, and the stops of item 40.

@@ -84,61 +84,65 @@ its delays read from a transistor run at the same corner. At typ every
 cell of every bench is at transistor level. At slow_cold and fast_hot the
 tone and quiet benches simulate the phase generator as its timed view
 (section 2.2), and every other bench keeps every cell at transistor level.
-"evening .ci/run" is the `.ci/run` on a clean clone of this netlist on
-the evening of 2026-12-25. Its sign-off run (`signoff run
+"night .ci/run" is the `.ci/run` on a clean clone of this netlist on
+the night of 2026-12-26. Its sign-off run (`signoff run
 signoff/naktone.toml`) is read here from its run folders, and most
-figures are from it. Its offset bench still stepped its trim levels
-straight onto the muxes' gates, which stopped slow_cold sample 10
-(design failure 41); that sample was rerun with the bench's present level
-edges outside sign-off. ".ci/run" is the `.ci/run` of the morning of
-2026-12-25, on an earlier netlist whose comparator had a second tail
-(design failure 40), input switches a quarter as wide and no calibration
-half step (design failure 41); it is named for the benches without the
-comparator (phases, capture, stability, startup, bias_ok, supply_trip)
-and where the evening run gave no figure. "sign-off run" is the sign-off
-run made in the working tree on 2026-12-24 on the netlist before the
-power-down change of design failure 38, named only where neither .ci/run
-gave a figure. "signoff sim" is one bench of this netlist run with
-`signoff sim signoff/naktone.toml BENCH --corner CORNER`. Rows marked
-pending are in `signoff/pending` with their reasons, and only SIGNOFF
-PASS is signed off.
+figures are from it. Its offset, trim and idle benches are this
+project's (design failure 43). Its whole-macro decks placed their guard
+breakpoints 2 ns apart, where this project's place them 1 ns apart as
+in the evening run; the two gave the same edges within 0.1 ns over
+60 us at typ, but in long runs each stops at other times (design
+failure 43), so both runs are quoted for those rows.
+"evening .ci/run" is the `.ci/run` of the same circuit netlist on the
+evening of 2026-12-25, with one offset bench for every trim figure, the
+idle bench's step held to 0.5 ns and the guard 1 ns apart; it is named
+where the night run gave no figure. ".ci/run" is the `.ci/run` of the
+morning of 2026-12-25, on an earlier netlist whose comparator had a
+second tail (design failure 40), input switches a quarter as wide and no
+calibration half step (design failure 41); it is named for the benches
+without the comparator (phases, capture, startup, bias_ok, supply_trip)
+and where neither later run gave a figure. "sign-off run" is the
+sign-off run made in the working tree on 2026-12-24 on the netlist
+before the power-down change of design failure 38, named only where no
+.ci/run gave a figure. "signoff sim" is one bench of this netlist run
+with `signoff sim signoff/naktone.toml BENCH --corner CORNER`. Rows
+marked pending are in `signoff/pending` with their reasons, and only
+SIGNOFF PASS is signed off.
 
 ### 2.1 Rows of the specification
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| detect_typ | at least 1 trip per tone period | stopped at 149.031 us (pending); 2 trips (sign-off run) | | | tone, evening .ci/run |
-| detect | at least 1 trip per tone period | stopped at 149.031 us (pending) | 2 trips (view) | stopped at 69.023 us (view, pending) | tone, evening .ci/run |
-| quiet | 0 trips | 0 | stopped at 66.050 us (view, pending) | 0 (view) | quiet, evening .ci/run |
-| calibration_time | at most 25 us | no figure, run stopped (pending) | 11.75 us (view) | no figure, run stopped (pending); 11.75 us in the quiet run (view) | tone, evening .ci/run |
-| bias_startup | at most 10 us | 0.073 us | 0.123 us | 0.086 us | startup, .ci/run |
-| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV; one sample stops in a later .ci/run (pending) | 0.89 mV (19 samples); 0.02 mV in sample 10 rerun | 1.02 mV | offset, evening .ci/run |
-| phase_margin | at least 55 deg | 79.0 deg | 73.4 deg | 78.1 deg | stability, .ci/run |
+| detect_typ | at least 1 trip per tone period | 2 trips (night); stopped at 149.031 us (evening, pending) | | | tone, night and evening .ci/run |
+| detect | at least 1 trip per tone period | as detect_typ (pending) | stopped at 13.051 us (view, night); 2 trips (view, evening) | 2 trips (view, night); stopped at 69.023 us (view, evening) | tone, night and evening .ci/run |
+| quiet | 0 trips | 0 | stopped at 94.047 us (view, night) and 66.050 us (view, evening) (pending) | 0 (view) | quiet, night and evening .ci/run |
+| calibration_time | at most 25 us | 11.75 us (night); no figure, run stopped (evening, pending) | 11.75 us (view, evening); run stopped (night) | 11.75 us (view, night) | tone, night and evening .ci/run |
+| bias_startup | at most 10 us | 0.073 us | 0.123 us | 0.086 us | startup, night .ci/run |
+| residual_offset | at most 2 mV, 20 samples at every corner | 1.02 mV | 0.48 mV | 1.02 mV | offset, night .ci/run |
+| phase_margin | at least 55 deg | 79.0 deg | 73.4 deg | 78.1 deg | stability, night .ci/run |
 | stopband | at least 40 dB (model) | not built (pending) | not built | not built | |
 | gain_agreement | at most 1 dB (model against transistors) | not built (pending) | not built | not built | |
-| active_current | at most 250 uA, typ | no figure, run stopped (pending); 138.3 uA (sign-off run) | | | tone, evening .ci/run |
-| powerdown_current | at most 200 nA at 27 C, each corner's process and supply | 37.5 nA | 16.0 nA | 181.9 nA | idle, signoff sim |
+| active_current | at most 250 uA, typ | 138.3 uA (night); no figure, run stopped (evening, pending) | | | tone, night and evening .ci/run |
+| powerdown_current | at most 200 nA at 27 C, each corner's process and supply | 37.6 nA | 15.9 nA | 183.0 nA | idle, night .ci/run |
 | logic_bench, logic_reset | 0 | not built (pending) | | | |
 | flow_violations, flow_slack | 0, at least 0 ns | not built (pending) | | | |
-| detect_30mv (stretch) | at least 1 trip per tone period | 2 trips, run ended past CI's 120 minutes | stopped at 22.047 us (view) | 1 trip (view) | tone at 30 mVpp, evening .ci/run |
-| duty_current (stretch) | at most 5 uA, typ | no figure, run stopped; 1.43 uA (sign-off run) | | | tone, evening .ci/run |
+| detect_30mv (stretch) | at least 1 trip per tone period | stopped at 155.500 us (night, design failure 43); 2 trips (evening, past CI's 120 minutes) | stopped at 53.049 us (view, night) and 22.047 us (view, evening) | 0 trips (view, night); 1 trip (view, evening) | tone at 30 mVpp, night and evening .ci/run |
+| duty_current (stretch) | at most 5 uA, typ | 1.42 uA (night); no figure, run stopped (evening) | | | tone, night and evening .ci/run |
 
 "(view)" marks a figure of a run on the timed view of the phase generator;
-every other figure is of a run with every cell at transistor level. The
-worst-phase V3 sample of the 100 mVpp tone is 68.0 mV at slow_cold
-(evening .ci/run), 49.0 mV above the 19 mV top of the threshold window,
-and was 69.8 and 69.7 mV at typ and fast_hot in earlier runs (sign-off
-run, .ci/run). These
-samples, and the margins, are of V3 held in the middle of p1. The
-comparator strobes early in that phase, before V3 has settled from the
-clock edge, so it decides on less than the held sample and the margin it
-sees is smaller. The tone at
-30 mVpp is a stretch row. In the morning's .ci/run its worst-phase V3
-sample was 20.9 mV at fast_hot, which gave no trip against that corner's
-17.7 to 18.5 mV threshold although the held sample was above it. In the
-evening .ci/run, with the comparator's calibration half step, the held
-sample at fast_hot was 21.3 mV and gave at least one trip in every
-period, and the slow_cold run stopped at 22.047 us.
+every other figure is of a run with every cell at transistor level.
+"night" and "evening" name the two .ci/runs above. The worst-phase V3
+sample of the 100 mVpp tone is 69.8 mV at typ and at fast_hot (night
+.ci/run), 50.8 mV above the 19 mV top of the threshold window, and was
+68.0 mV at slow_cold (evening .ci/run). These samples, and the margins,
+are of V3 held in the middle of p1. The comparator strobes early in that
+phase, before V3 has settled from the clock edge, so it decides on less
+than the held sample and the margin it sees is smaller. The tone at
+30 mVpp is a stretch row. At fast_hot its worst-phase V3 sample was
+21.2 mV in the night .ci/run and gave no trip in some period against
+that corner's threshold of 18.0 to 18.2 mV, although the held sample was
+above it; in the evening .ci/run a held sample of 21.3 mV gave at least
+one trip in every period.
 
 The project's own rows, for the windows that the design review asks for,
 are below in the same form. The trim rows, the residual at every corner
@@ -146,36 +150,37 @@ and the bias rows take 20 or 100 samples with mismatch.
 
 | Row | Limit | typ | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
-| centre_gain | 5.5 to 6.5 dB | no figure, run stopped (pending); 5.91 dB (sign-off run) | 5.68 dB (view) | no figure, run stopped (pending); 5.89 dB (view, .ci/run) | tone, evening .ci/run |
-| macro_cpu | at most 2.3 CPU s per us | 18.62 to the stop (pending) | 7.12 (view, pending) | 6.00 to the stop (view, pending) | tone, evening .ci/run |
+| centre_gain | 5.5 to 6.5 dB | 5.91 dB (night); no figure, run stopped (evening, pending) | 5.68 dB (view, evening); run stopped (night) | 5.91 dB (view, night) | tone, night and evening .ci/run |
+| macro_cpu | at most 2.3 CPU s per us | 28.17 (night), 18.62 to the stop (evening) (pending) | 11.69 to the stop (view, night), 7.12 (view, evening) (pending) | 10.77 (view, night), 6.00 to the stop (view, evening) (pending) | tone, night and evening .ci/run; section 4 |
 | slow_bias_ready | at most 25 us, slow_cold | | 21.75 us, bias_ok 10.45 us after enable | | slowbias, evening .ci/run |
-| trim_lsb | 1.1 to 1.9 mV, 20 samples, mean step over codes 12 to 20 | 1.35 to 1.45 mV | 0.93 to 0.98 mV (pending) | 1.59 to 1.69 mV | offset, evening .ci/run |
-| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 2.17 mV; see residual_offset (pending) | 1.05 to 1.38 mV | 1.38 to 2.55 mV | offset, evening .ci/run |
-| trim_threshold | 11 to 19 mV, 20 samples | 15.3 to 15.6 mV | 10.3 to 10.9 mV (pending) | 17.7 to 18.5 mV | offset, evening .ci/run |
-| residual_corners | at most 2 mV, 20 samples | 1.02 mV; see residual_offset (pending) | 0.89 mV (19 samples, see residual_offset) | 1.02 mV | offset, evening .ci/run |
-| bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all | 1.00 VDD in all | 1.00 VDD in all | bias_ok, .ci/run |
-| vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V | 0.6009 to 0.6020 V | 0.5994 to 0.6003 V | bias_ok, .ci/run |
-| supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V (pending) | 0.903 to 1.021 V | 0.888 to 1.026 V (pending) | supply_trip, .ci/run |
-| phase_gap | at least 10 ns | 19.3 ns | 25.2 ns | 13.2 ns | phases, .ci/run |
-| vg_line_lead | at least 1.0 ns | 2.84 ns | 3.84 ns | 2.13 ns | phases, .ci/run |
-| vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.08 ns | 0.54 and 4.04 ns | 0.22 and 2.62 ns | phases, .ci/run |
-| vg_line_errors | 0 | 0 | 0 | 0 | phases, .ci/run |
-| tone_ and quiet_ line rows | as the phases rows | quiet: gap 19.09 ns, lead 2.93 ns, 0.24 and 3.09 ns, 0 errors; tone stopped (pending) | tone: gap 24.95 ns, lead 4.01 ns, 0.38 and 4.05 ns, 0 errors; quiet stopped (view, pending) | quiet: gap 13.06 ns, lead 2.20 ns, 0.18 and 2.61 ns, 0 errors; tone stopped (view, pending) | tone and quiet, evening .ci/run |
+| trim_lsb | 1.1 to 1.9 mV, 20 samples, mean step over codes 12 to 20 | 1.39 to 1.41 mV | 0.90 to 1.00 mV (pending) | 1.53 to 1.65 mV | trim, night .ci/run |
+| trim_step | at most 3.0 mV, 20 samples, larger single step from the final code | 1.38 to 1.63 mV | 0.92 to 1.38 mV | 1.38 to 2.42 mV | trim, night .ci/run |
+| trim_threshold | 11 to 19 mV, 20 samples | 15.0 to 16.0 mV | 10.0 to 10.9 mV (pending) | 18.0 to 18.2 mV | trim, night .ci/run |
+| residual_corners | at most 2 mV, 20 samples | 1.02 mV | 0.48 mV | 1.02 mV | offset, night .ci/run |
+| bias_ok_level | at least 0.8 VDD, 100 samples | 1.00 VDD in all | 1.00 VDD in all | 1.00 VDD in all | bias_ok, night .ci/run |
+| vocm_level | 0.57 to 0.63 V, 100 samples | 0.5995 to 0.6004 V | 0.6009 to 0.6020 V | 0.5994 to 0.6003 V | bias_ok, night .ci/run |
+| supply_trip | 0.9 to 1.05 V, 20 samples | 0.886 to 1.015 V (pending) | 0.903 to 1.021 V | 0.888 to 1.026 V (pending) | supply_trip, night .ci/run |
+| phase_gap | at least 10 ns | 19.3 ns | 25.2 ns | 13.2 ns | phases, night .ci/run |
+| vg_line_lead | at least 1.0 ns | 2.84 ns | 3.84 ns | 2.13 ns | phases, night .ci/run |
+| vg_line_after_p1e, vg_line_before_p2 | at least 0 ns | 0.32 and 3.08 ns | 0.54 and 4.04 ns | 0.22 and 2.62 ns | phases, night .ci/run |
+| vg_line_errors | 0 | 0 | 0 | 0 | phases, night .ci/run |
+| tone_ and quiet_ line rows | as the phases rows | tone and quiet (night): gap 19.09 and 19.10 ns, lead 2.93 ns, 0.24 and 3.08 ns, 0 errors; tone stopped (evening, pending) | tone (evening): gap 24.95 ns, lead 4.01 ns, 0.38 and 4.05 ns, 0 errors; tone and quiet stopped (night), quiet stopped (evening) (view, pending) | tone and quiet (night): gap 13.08 ns, lead 2.20 ns, 0.18 and 2.61 ns, 0 errors (view) | tone and quiet, night and evening .ci/run |
 | view_spacing | at most 0.1 ns | 0.024 ns | 0.069 ns | 0.023 ns | views, evening .ci/run |
 | view_pairs, view_sequence, view_line_edges | 0 | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | views, evening .ci/run |
-| enable_margin | at least 100 ns | 249.9 ns | 249.8 ns | 249.9 ns | capture, evening .ci/run |
-| tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate, .ci/run |
-| opamp_gain | at least 60 dB | 66.97 dB | 67.75 dB | 65.14 dB | stability, .ci/run |
-| virtual_ground | at most 20 mV | 13.74 mV | 21.10 mV (pending) | 14.00 mV | integrators, evening .ci/run |
-| settling | at most 0.1% | 0.000% | 0.007% | 0.001% | integrators, evening .ci/run |
-| loop_decay | 59.4 to 72.6 us | 65.46 us | 62.27 us | 65.40 us | integrators, evening .ci/run |
-| bank_return_int2 | 0.999 to 1.001 | 0.99975 | 0.99844 (pending) | 0.99973 | bankreturn, evening .ci/run |
-| bank_return_int3 | 0.94026 to 0.94214 | 0.94103 | 0.94033 | 0.94120 | bankreturn, evening .ci/run |
+| enable_margin | at least 100 ns | 249.9 ns | 249.8 ns | 249.9 ns | capture, night .ci/run |
+| tgate_ron | at most 20 kOhm | 0.79 kOhm | 16.6 kOhm | 0.28 kOhm | tgate, night .ci/run |
+| opamp_gain | at least 60 dB | 66.97 dB | 67.75 dB | 65.14 dB | stability, night .ci/run |
+| virtual_ground | at most 20 mV | 13.74 mV | 21.10 mV (pending) | 14.00 mV | integrators, night .ci/run |
+| settling | at most 0.1% | 0.000% | 0.007% | 0.001% | integrators, night .ci/run |
+| loop_decay | 59.4 to 72.6 us | 65.46 us | 62.27 us | 65.40 us | integrators, night .ci/run |
+| bank_return_int2 | 0.999 to 1.001 | 0.99975 | 0.99844 (pending) | 0.99973 | bankreturn, night .ci/run |
+| bank_return_int3 | 0.94026 to 0.94214 | 0.94103 | 0.94033 | 0.94120 | bankreturn, night .ci/run |
 
 "stopped" means that the bench's transient stopped with a time step too
 small and printed no figure, as in one capture run at 2.032 us in the
-sign-off run (design failures 24 and 37). In the evening .ci/run the
-integrators and bank-return benches ran to their ends at every corner;
+sign-off run (design failures 24 and 37). In the night and evening
+.ci/runs the integrators and bank-return benches ran to their ends at
+every corner, with the same figures;
 in the morning's .ci/run, on a machine about 1.7 times slower, the
 integrators bench's loop runs had been stopped by its 30-minute limit.
 Delay cells without the tied nor4's floating stack
@@ -185,15 +190,16 @@ yet (design failure 37).
 
 The quiet run puts two periods of the 100 mVpp tone on the inputs while
 cal is high and fails if V3 holds more than 5 mV at READY or if all five
-search bits end equal. In the evening .ci/run V3 held 0.00 mV at READY
-and the search ended at code 16 at typ and fast_hot, where those runs
-ended; the slow_cold quiet run stopped. The banks were pre-charged to
+search bits end equal. In the night and evening .ci/runs V3 held
+0.00 mV at READY and the search ended at code 16 at typ and fast_hot,
+where those runs ended; the slow_cold quiet runs stopped. The banks were pre-charged to
 35.9 and 32.4 mV at typ and fast_hot before enable, and the power-down
 holds cleared it before EN rose.
 
-The offset before trim spans -3.1 to +2.3 mV at typ, -2.6 to +2.3 mV at
-slow_cold and -3.0 to +2.9 mV at fast_hot over the samples above (evening
-.ci/run). trim_lsb
+The offset before trim, read on the straight line through the trip
+points of codes 12 and 20 at the balanced code 15.5, spans -3.0 to
++3.3 mV at typ, -2.4 to +3.3 mV at slow_cold and -3.2 to +3.0 mV at
+fast_hot over the trim bench's samples (night .ci/run). trim_lsb
 is the mean step from code 12 to 20. Single steps are not equal and reach
 about 2 mV at typ, since the bit weights are not binary (design failure
 30), and trim_step holds the larger step next to the final
@@ -201,7 +207,11 @@ code, which bounds the residual together with the half step of
 calibration (design failure 41). The trim step and threshold follow the
 StrongARM pair's I/gm, so at slow_cold they fall below their windows
 (design review RV2-3). The trip points carry a memory of the
-comparator's recent decisions of about 0.45 mV (design failure 30).
+comparator's recent decisions of about 0.45 mV (design failure 30),
+which grows as its reset shortens, so the benches decide on the
+search's own 1 MHz clock (design failure 43). The offset and trim
+benches each run their own search, so in a sample the two can end on
+codes a step apart.
 
 The plot below is drawn by `benches/plot_tone.py` from the tone bench's
 typ run of the sign-off run (schematic, all transistors). It shows
@@ -303,40 +313,46 @@ flip-flop, so its runs have no guard. At slow_cold and fast_hot the phase
 generator is the timed view, which keeps its 20 line drivers at
 transistor level. The figures below are CPU seconds per simulated
 microsecond of the transient itself (cpu_s_per_us, which the macro_cpu
-row judges), from the evening .ci/run of section 2, with eight jobs side
-by side on this 8-core machine.
+row judges), with eight jobs side by side on this 8-core machine. The
+machine of the night .ci/run ran the same decks about 1.7 times slower
+per CPU second than that of the evening .ci/run: the fast_hot view runs,
+whose decks the guard does not touch, cost 10.77 and 10.27 CPU s per us
+against 6.00 and 6.45.
 
 | Corner | Phase generator | tone | quiet | view build | Run |
 |---|---|---|---|---|---|
-| typ | transistors | 18.62 to its stop at 149.031 us | 19.49 | none | evening .ci/run |
-| slow_cold | timed view | 7.12 | 6.62 to its stop at 66.050 us | 223 and 234 CPU s | evening .ci/run |
-| fast_hot | timed view | 6.00 to its stop at 69.023 us | 6.45 | 215 and 217 CPU s | evening .ci/run |
+| typ | transistors | 28.17 (guard 2 ns apart); 18.62 to its stop at 149.031 us | 29.36 (guard 2 ns apart); 19.49 | none | night; evening .ci/run |
+| slow_cold | timed view | 11.69 to its stop at 13.051 us; 7.12 | 11.83 to its stop at 94.047 us; 6.62 to its stop at 66.050 us | 321 and 345 CPU s; 223 and 234 CPU s | night; evening .ci/run |
+| fast_hot | timed view | 10.77; 6.00 to its stop at 69.023 us | 10.27; 6.45 | 359 and 345 CPU s; 215 and 217 CPU s | night; evening .ci/run |
 
 The view is built in each run from a transistor run of the same deck to
 ten clocks after enable (12.75 us). The plan's budget is 10 CPU minutes
-a run, 2.3 CPU s per us, so macro_cpu stays pending. At typ the phase
-generator's transistors set the cost (design review LR-14). On the view,
-a profiled 20 us slice at fast_hot, outside the project, spent 85% of its
+a run, 2.3 CPU s per us, so macro_cpu stays pending. On the view, a
+profiled 20 us slice at fast_hot, outside the project, spent 85% of its
 time loading the matrix, most of it in the PSP model's evaluation, with
 448 accepted and 129 rejected time points per us, most of them within a
 few ns of the line edges.
 
-The sign-off run starts its runs in the order of the locked rows, so the
-three 30 mVpp tone runs wait for the 60 offset samples and the three idle
-runs. In the evening .ci/run the typ tone and quiet runs and the four
-view runs started first, and the 30 mVpp runs 43 minutes in, once the
-offset samples had run (about 200 CPU s each). That typ 30 mVpp run
-cost 20.70 CPU s per us and ended about 2 h 20 min after the .ci/run
-started, past CI's 120 minutes; the sign-off run's spec check took
-8,034 s. Its verdict was SIGNOFF FAIL, because the offset bench's
-slow_cold sample 10 stopped (design failure 41, mended since); every
-other row it missed is on the pending list. In the morning's
-.ci/run of the netlist with the second tail, on a machine that ran the
-same decks about 1.7 times slower per CPU second, the 30 mVpp runs
-started about 95 minutes in and the whole run took about 3 h 48 min
-(design failure 39). KLU as the linear solver and shorter breakpoint
-windows were tried for run time and not taken (design failures 39 and
-42).
+The sign-off run starts its runs in the order of the rows, so the three
+30 mVpp tone runs wait behind the 60 samples of the locked residual rows,
+the three stability runs and the three idle runs. The residual rows
+therefore have a bench of their own, offset, which runs the search and
+one trip point, while the trim rows' bench, trim, runs after the tone
+runs, and the idle bench no longer holds its step to 0.5 ns (design
+failure 43). In the night .ci/run, started 04:56, the sign-off run began
+at 04:57, the 60 residual samples had run by 05:19, when the 30 mVpp
+runs started, the typ tone and quiet runs ended at about 07:06 and the
+slowed-bias run last, at about 07:24; the .ci/run as a whole took
+8,933 s, past CI's 120 minutes, and ended SIGNOFF OPEN. On the machine
+of the evening .ci/run, where the typ runs cost about 19 to 21 CPU s per
+us (about 85 minutes a run), the same order would end about 110 minutes
+after the start, an estimate from the two runs' CPU figures and not a
+run; neither figure is under the 100 minutes aimed at. In the
+evening .ci/run the 30 mVpp runs had started 43 minutes in, behind the
+offset samples of one bench at about 200 CPU s each, and the run took
+about 2 h 20 min. KLU as the linear solver, shorter or sparser guard
+windows and a looser truncation tolerance were tried for run time and
+not taken (design failures 39, 42 and 43).
 
 ## 5. Crossings
 
@@ -344,15 +360,16 @@ windows were tried for run time and not taken (design failures 39 and
 that the corners leave out: ff at 85 C and 1.08 V; ss at 85 C and 1.08 V
 with wcs, typical and bcs passives; and passives against transistors (ss
 at -40 C with bcs passives, ff at 85 C with wcs passives, from
-`crossings/naktone_crossings.toml`). bias_ok and offset take 5 samples
-there, supply_trip the 20 of its own row, the others none. The figures
+`crossings/naktone_crossings.toml`). bias_ok, offset and trim take 5
+samples there, supply_trip the 20 of its own row, the others none. The figures
 below are from `make crossings` on 2026-12-24 (the startup, bias_ok,
 supply_trip and stability benches in one run, the offset and tgate benches
 in a second) and on 2026-12-25 (the phases bench of this netlist, whose
 figures do not depend on the passives). The offset
 rows are of the netlist before the offset search's supply switch and
-before the comparator's calibration half step and wider switches; they
-were not run again on this netlist. The other benches do not contain the blocks
+before the comparator's calibration half step and wider switches, when
+one offset bench printed every trim figure (lsb_mv and threshold_mv are
+now the trim bench's); they were not run again on this netlist. The other benches do not contain the blocks
 that changed since. The supply_trip bench ramps VDD itself, so it has no
 run at the 1.08 V crossing of fast_hot.
 
