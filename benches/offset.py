@@ -101,15 +101,15 @@ xdut inp inn vocm cks cal thr t0 t1 t2 t3 t4 vdd out vdd 0 comparator
 """
 
 
-# bench level sources of each mode and the nodes that they drive
-LEVELS = {"residual": [("vsel", "selr"), ("vbthr", "bthr")],
-          "trim": [("vsel", "selr"), ("vbcal", "bcal"), ("vbthr", "bthr")] +
-                  [(f"vbt{bit}", f"bt{bit}") for bit in range(5)]}
+# each mode's end of the deck, and the bench level sources that it alters
+# with the nodes that they drive
+MODES = {"residual": (RESIDUAL, [("vsel", "selr"), ("vbthr", "bthr")]),
+         "trim": (TRIM, [("vsel", "selr"), ("vbcal", "bcal"), ("vbthr", "bthr")] +
+                  [(f"vbt{bit}", f"bt{bit}") for bit in range(5)])}
 
 
-def level_lines(mode):
+def level_lines(levels):
     """Level sources, each through 10 kOhm and 2 fF to the node it drives."""
-    levels = LEVELS[mode]
     sources = [f"{name:<5} {name[1:] + 'v':<5} 0 dc 0" for name, _ in levels]
     resistors = [f"r{name[1:]:<4} {name[1:] + 'v':<5} {node:<4} 10k" for name, node in levels]
     capacitors = [f"c{name[1:]:<4} {node:<5} 0 2f" for name, node in levels]
@@ -117,9 +117,10 @@ def level_lines(mode):
 
 
 def deck_text(mode, header, netlist, search, wrapper):
+    end, levels = MODES[mode]
     head = HEAD.format(mode=mode, header=header, netlist=netlist, search=search,
-                       wrapper=wrapper, levels=level_lines(mode), common=COMMON_V)
-    return head + {"residual": RESIDUAL, "trim": TRIM}[mode]
+                       wrapper=wrapper, levels=level_lines(levels), common=COMMON_V)
+    return head + end
 
 
 # ---------------------------------------------------------------- ngspice session
@@ -293,8 +294,6 @@ def main(mode):
     for name, value in figures:
         print(f"{name} = {value:.4f}")
 
-
-MODES = ("residual", "trim")
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in MODES:
